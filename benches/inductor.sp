@@ -1,0 +1,86 @@
+rake-tune gyrator net phase at 1 MHz
+.include "$ROOT/spice/rake_core.spice"
+
+.param b5=0 b4=1 b3=0 b2=0 b1=0 b0=1
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+iref vbench ibias 10u
+ven en 0 {vdd}
+vcal cal 0 0
+vclk clk 0 0
+vvins vins 0 dc {vdd/2} ac 1
+rvin vins vin 500
+
+vc5 c5 0 {b5*vdd}
+vc4 c4 0 {b4*vdd}
+vc3 c3 0 {b3*vdd}
+vc2 c2 0 {b2*vdd}
+vc1 c1 0 {b1*vdd}
+vc0 c0 0 {b0*vdd}
+vr5 r5 0 {vdd}
+vr4 r4 0 0
+vr3 r3 0 0
+vr2 r2 0 0
+vr1 r1 0 0
+vr0 r0 0 0
+
+* rake_analog as built, with a current probe between f2 and the tank
+xbias vdd 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp rake_bias
+xvcm vdd 0 ibvcm vcmr vcm rake_vcm
+xtank vdd 0 vin clk cal ready vcm bp vc1 rake_tank
+xb1 vdd 0 ibb1 bp vbp rake_buffer
+xf1 vdd 0 ibf1 vcm vbp vdd vc1 c5 c4 c3 c2 c1 c0 rake_core
+xb2 vdd 0 ibb2 vc1 vc1b rake_buffer
+xf2 vdd 0 ibf2 vcm vc1b zl 0 r5 r4 r3 r2 r1 r0 rake_core
+vprobe bp zl 0
+xb3 vdd 0 ibb3 vc1 vlp rake_buffer
+xcmp vdd 0 ibcmp cal vcm vbp cmpn rake_comparator
+xcmpinv cmpn 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1
+
+.control
+* code 17, the ff_cold code
+alterparam b5=0
+alterparam b4=1
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=1
+reset
+ac lin 1 1meg 1meg
+let admittance = i(vprobe)/v(bp)
+let lead = 180/pi*ph(admittance) + 90
+let henry = -1e3/(2*pi*1e6*imag(admittance))
+echo "net_lead_deg = $&lead"
+echo "l17_mh = $&henry"
+
+* code 32, the tt code
+alterparam b5=1
+alterparam b4=0
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+reset
+ac lin 1 1meg 1meg
+let admittance = i(vprobe)/v(bp)
+let lead = 180/pi*ph(admittance) + 90
+let henry = -1e3/(2*pi*1e6*imag(admittance))
+echo "net_lead_deg = $&lead"
+echo "l32_mh = $&henry"
+
+* code 58, the ss_hot code
+alterparam b5=1
+alterparam b4=1
+alterparam b3=1
+alterparam b2=0
+alterparam b1=1
+alterparam b0=0
+reset
+ac lin 1 1meg 1meg
+let admittance = i(vprobe)/v(bp)
+let lead = 180/pi*ph(admittance) + 90
+let henry = -1e3/(2*pi*1e6*imag(admittance))
+echo "net_lead_deg = $&lead"
+echo "l58_mh = $&henry"
+.endc
+.end

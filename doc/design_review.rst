@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by readers who had only the specification and the plan.
+Each finding below was worked as a concrete case, and the plan was changed where a fix is given.
+No limit of the specification was eased. The table also holds the cases of the second reading of
+the plan (C1 and C2). A test or run named here exists in the project unless the last column says
+it is not built yet, and such a part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - B1, F1, B2 and F2 at 0.4 deg of lag each make 1.6 deg, which puts -3.5 uS on the tank at tt and
+       gives +1.0 dB at f0 against the +0.5 dB limit.
+     - serious
+     - The loop lag is budgeted as one total. A res_high_po lead resistor in series with C1 (219 ohm a
+       degree) sets the net lead to about +1 deg, and R is 34 kohm to keep Q = 4.
+     - ``inductor`` bench (rows ``inductor_phase`` and ``inductor_phase_slow``, codes 17, 32, 58);
+       ``gain`` row
+   * - 2
+     - At ff_cold the ladders dump 61 uA into vcm. With 100 ohm of vcm output impedance the X nodes and
+       dump buses move by 4.4 mV and the loop lags 1.7 deg.
+     - serious
+     - The vcm driver is its own cell (``rake_vcm``) budgeted at 12 ohm at 1 MHz, and the inductor bench
+       runs with it in place.
+     - ``inductor`` bench; ``buffer_loop`` (``vcm_zout_ohm``); ``gain`` row
+   * - 3
+     - At ss_cold V_C1 reaches 0.81 +- 0.33 V. A source-follower pull-up needs 1.83 V on its gate,
+       above the 1.62 V rail.
+     - serious
+     - ``rake_buffer`` has common-source output devices inside its boosted loop and a low-Vt input.
+     - ``buffer_loop`` range case at each corner's supply (``buffer_range`` row; ss_cold is 1.62 V and
+       -40 C)
+   * - 4
+     - vdd ramps with en tied high, so every flop wakes at random and code 0 can drive V_C1 to a rail.
+     - serious
+     - ``rake_cal`` is held in reset while en or ready is low and resets its code to 32. The ladder
+       decoder maps code 0 to 1.
+     - supply-ramp case in the ``startup`` bench; logic reset test (not built yet)
+   * - 5
+     - After power-down C and C1 recover only through the resonator (tau up to 2.25 us), so the 6 us
+       start-up is missed.
+     - serious
+     - ``rake_tank`` precharges V_BP and V_C1 to vcm until ready.
+     - ``startup`` row, which includes the tank and C1 nodes
+   * - 6
+     - vcm noise reaches V_BP with a gain of Q at f0, and the 5 uA divider alone gives 96 uV at tt.
+       With B1's resonant path the total passes 200 uV at ss_hot.
+     - serious
+     - The divider is filtered (360 kohm and 10 pF, split to both rails), vcm is budgeted at 8 nV/rtHz and
+       the buffers at 15 nV/rtHz. Noise is checked at ff_cold as well as at ss_hot.
+     - ``noise`` row at every corner
+   * - 7
+     - Each fault caught by a resonator row reruns it at four corners, 180 CPU minutes for two faults.
+     - serious
+     - Every planted fault aims at a bench under 2 minutes.
+     - CI time, reported with each landing
+   * - 8
+     - Votes reach the counter two edges after the first flop samples them, so a step of 20 cycles would
+       need 130 cycles.
+     - minor
+     - Steps are 19 cycles, votes are the samples at edges 2 to 17 and the decision is at edge 19, which
+       makes 124 cycles from enable and ready.
+     - ``lock_cycles`` row; logic bench (not built yet)
+   * - 9
+     - A sign error through the kit inverter reads lead as lag and ends at code 1 with sat set.
+     - minor
+     - cmp is high when vbp is above vcm, counting the inverter. The comparator's out is high when
+       inp (vcm) is above inn (vbp).
+     - ``resonator`` bench (a sign error ends at code 1 and fails ``f0_error``); sign case of the logic
+       bench (not built yet)
+   * - 10
+     - At ss_hot B2 drives 60 uA into ladder 2 plus 2.6 uA for the input offset.
+     - minor
+     - ``rake_buffer`` handles +-75 uA.
+     - ``thd`` row at ss_hot
+   * - 11
+     - The f0 budget at ff_cold used the running Q and left out the DC error at the comparator, which is
+       0.085 % of f0 for each mV.
+     - minor
+     - The budget uses Q during calibration and carries a 5 mV DC error line, with the zn offset held to
+       0.3 uA.
+     - ``f0_error`` and ``f0_error_mismatch`` rows
+   * - C1
+     - The comparator keeps slicing vbp after calibration. Its 1.8 V square wave couples into the tank
+       through 1 fF as about 0.23 mV at f0, which no linear row sees.
+     - serious
+     - The comparator is powered down by cal, so it runs only during calibration, and its output is held
+       low by a device.
+     - ``comparator`` bench (``off_idd_ua`` and ``out_off``); ``supply`` bench, running state
+   * - C2
+     - vbp, vlp and vcm had no specified load, so a user's 50 pF on vcm could make the vcm driver ring
+       while the bench's small load passes.
+     - serious
+     - The pins are specified for 0 to 10 pF and at least 50 kohm (vbp, vlp) and 0 to 50 pF (vcm).
+       ``buffer_loop`` takes every buffer and the vcm driver at zero and maximum load, and the worst
+       margin is the ``buffer_pm`` figure.
+     - ``buffer_pm`` row

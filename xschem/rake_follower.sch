@@ -1,0 +1,595 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
+C {ipin.sym} 0 -260 0 0 {name=p3 lab=ib}
+C {ipin.sym} 0 -240 0 0 {name=p4 lab=vcm}
+C {iopin.sym} 0 -220 0 0 {name=p5 lab=x}
+C {opin.sym} 0 -200 0 0 {name=p6 lab=zp}
+C {opin.sym} 0 -180 0 0 {name=p7 lab=zn}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 L=1.2 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} 220 30 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 180 0 0 0 {name=l3 lab=ib}
+C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
+T {ib diode, l 1.2 um for match} 260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB1 L=1.2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=pb}
+C {lab_pin.sym} 620 30 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 580 0 0 0 {name=l7 lab=ib}
+C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
+T {w: 5 uA pmos bias} 660 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB2 L=1.2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=vcp}
+C {lab_pin.sym} 1020 30 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 980 0 0 0 {name=l11 lab=ib}
+C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
+T {w: 5 uA pmos cascode bias} 1060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB3 L=1.2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l13 lab=vfp}
+C {lab_pin.sym} 1420 30 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 1380 0 0 0 {name=l15 lab=ib}
+C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=vss}
+T {w: 5 uA class-ab bias} 1460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MT L=1.2 W=12 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 1820 30 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=ib}
+C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=vss}
+T {w: 30 uA tail for ota gm} 1860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MBP L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 2220 30 0 1 {name=l22 lab=pb}
+C {lab_pin.sym} 2180 0 0 0 {name=l23 lab=pb}
+C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=vdd}
+T {pmos diode at 5 uA} 2260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MB4 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 2620 30 0 1 {name=l26 lab=vcn}
+C {lab_pin.sym} 2580 0 0 0 {name=l27 lab=pb}
+C {lab_pin.sym} 2620 0 0 1 {name=l28 lab=vdd}
+T {w: 5 uA nmos cascode bias} 2660 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MB5 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 3020 30 0 1 {name=l30 lab=vfn}
+C {lab_pin.sym} 2980 0 0 0 {name=l31 lab=pb}
+C {lab_pin.sym} 3020 0 0 1 {name=l32 lab=vdd}
+T {w: 5 uA class-ab bias} 3060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=MCP2 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 220 280 0 1 {name=l34 lab=qp}
+C {lab_pin.sym} 180 250 0 0 {name=l35 lab=vcp}
+C {lab_pin.sym} 220 250 0 1 {name=l36 lab=vdd}
+T {sets 0.25 V cascode headroom} 260 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=MCP1 L=1 W=40 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l37 lab=qp}
+C {lab_pin.sym} 620 280 0 1 {name=l38 lab=vcp}
+C {lab_pin.sym} 580 250 0 0 {name=l39 lab=vcp}
+C {lab_pin.sym} 620 250 0 1 {name=l40 lab=vdd}
+T {replica of output cascode} 660 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=MCN2 L=4 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 1 {name=l41 lab=qn}
+C {lab_pin.sym} 1020 280 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 980 250 0 0 {name=l43 lab=vcn}
+C {lab_pin.sym} 1020 250 0 1 {name=l44 lab=vss}
+T {sets 0.25 V cascode headroom} 1060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 250 0 0 {name=MCN1 L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 220 0 1 {name=l45 lab=vcn}
+C {lab_pin.sym} 1420 280 0 1 {name=l46 lab=qn}
+C {lab_pin.sym} 1380 250 0 0 {name=l47 lab=vcn}
+C {lab_pin.sym} 1420 250 0 1 {name=l48 lab=vss}
+T {replica of output cascode} 1460 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=MFNB1 L=0.35 W=6 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l49 lab=vfn1}
+C {lab_pin.sym} 1820 280 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1780 250 0 0 {name=l51 lab=vfn1}
+C {lab_pin.sym} 1820 250 0 1 {name=l52 lab=vss}
+T {w sets quiescent current} 1860 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 250 0 0 {name=MFNB2 L=0.35 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l53 lab=vfn}
+C {lab_pin.sym} 2220 280 0 1 {name=l54 lab=vfn1}
+C {lab_pin.sym} 2180 250 0 0 {name=l55 lab=vfn}
+C {lab_pin.sym} 2220 250 0 1 {name=l56 lab=vss}
+T {replica of class-ab nmos} 2260 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 250 0 0 {name=MFPB1 L=0.35 W=14 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2620 280 0 1 {name=l58 lab=vfp1}
+C {lab_pin.sym} 2580 250 0 0 {name=l59 lab=vfp1}
+C {lab_pin.sym} 2620 250 0 1 {name=l60 lab=vdd}
+T {w sets quiescent current} 2660 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 250 0 0 {name=MFPB2 L=0.35 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 220 0 1 {name=l61 lab=vfp1}
+C {lab_pin.sym} 3020 280 0 1 {name=l62 lab=vfp}
+C {lab_pin.sym} 2980 250 0 0 {name=l63 lab=vfp}
+C {lab_pin.sym} 3020 250 0 1 {name=l64 lab=vfp1}
+T {replica of class-ab pmos} 3060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=M1 L=0.5 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l65 lab=f1}
+C {lab_pin.sym} 220 530 0 1 {name=l66 lab=tail}
+C {lab_pin.sym} 180 500 0 0 {name=l67 lab=x}
+C {lab_pin.sym} 220 500 0 1 {name=l68 lab=vss}
+T {lvt: input range at 1.62 V} 260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M2 L=0.5 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l69 lab=f2}
+C {lab_pin.sym} 620 530 0 1 {name=l70 lab=tail}
+C {lab_pin.sym} 580 500 0 0 {name=l71 lab=vcm}
+C {lab_pin.sym} 620 500 0 1 {name=l72 lab=vss}
+T {lvt: input range at 1.62 V} 660 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MP3 L=0.5 W=20 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1020 530 0 1 {name=l74 lab=f1}
+C {lab_pin.sym} 980 500 0 0 {name=l75 lab=pb}
+C {lab_pin.sym} 1020 500 0 1 {name=l76 lab=vdd}
+T {w: fold source, 5 uA to cascode} 1060 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MP4 L=0.5 W=20 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 470 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1420 530 0 1 {name=l78 lab=f2}
+C {lab_pin.sym} 1380 500 0 0 {name=l79 lab=pb}
+C {lab_pin.sym} 1420 500 0 1 {name=l80 lab=vdd}
+T {w: fold source, 5 uA to cascode} 1460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MP5 L=0.5 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l81 lab=f1}
+C {lab_pin.sym} 1820 530 0 1 {name=l82 lab=al}
+C {lab_pin.sym} 1780 500 0 0 {name=l83 lab=vcp}
+C {lab_pin.sym} 1820 500 0 1 {name=l84 lab=vdd}
+T {cascode, bias from output replica} 1860 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 500 0 0 {name=MP6 L=0.5 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l85 lab=f2}
+C {lab_pin.sym} 2220 530 0 1 {name=l86 lab=a}
+C {lab_pin.sym} 2180 500 0 0 {name=l87 lab=vcp}
+C {lab_pin.sym} 2220 500 0 1 {name=l88 lab=vdd}
+T {cascode, bias from output replica} 2260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 500 0 0 {name=MFPL L=0.35 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l89 lab=al}
+C {lab_pin.sym} 2620 530 0 1 {name=l90 lab=bl}
+C {lab_pin.sym} 2580 500 0 0 {name=l91 lab=vfp}
+C {lab_pin.sym} 2620 500 0 1 {name=l92 lab=al}
+T {matches the output branch} 2660 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 500 0 0 {name=MFNL L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 470 0 1 {name=l93 lab=al}
+C {lab_pin.sym} 3020 530 0 1 {name=l94 lab=bl}
+C {lab_pin.sym} 2980 500 0 0 {name=l95 lab=vfn}
+C {lab_pin.sym} 3020 500 0 1 {name=l96 lab=vss}
+T {matches the output branch} 3060 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 750 0 0 {name=MFP L=0.35 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 720 0 1 {name=l97 lab=a}
+C {lab_pin.sym} 220 780 0 1 {name=l98 lab=b}
+C {lab_pin.sym} 180 750 0 0 {name=l99 lab=vfp}
+C {lab_pin.sym} 220 750 0 1 {name=l100 lab=a}
+T {own well, no body effect} 260 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 750 0 0 {name=MFN L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 720 0 1 {name=l101 lab=a}
+C {lab_pin.sym} 620 780 0 1 {name=l102 lab=b}
+C {lab_pin.sym} 580 750 0 0 {name=l103 lab=vfn}
+C {lab_pin.sym} 620 750 0 1 {name=l104 lab=vss}
+T {class-ab control nmos} 660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 750 0 0 {name=MN7 L=0.5 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 720 0 1 {name=l105 lab=bl}
+C {lab_pin.sym} 1020 780 0 1 {name=l106 lab=s7}
+C {lab_pin.sym} 980 750 0 0 {name=l107 lab=vcn}
+C {lab_pin.sym} 1020 750 0 1 {name=l108 lab=vss}
+T {cascode, bias from output replica} 1060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 750 0 0 {name=MN8 L=0.5 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 720 0 1 {name=l109 lab=b}
+C {lab_pin.sym} 1420 780 0 1 {name=l110 lab=s8}
+C {lab_pin.sym} 1380 750 0 0 {name=l111 lab=vcn}
+C {lab_pin.sym} 1420 750 0 1 {name=l112 lab=vss}
+T {cascode, bias from output replica} 1460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MN9 L=1.2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 1 {name=l113 lab=s7}
+C {lab_pin.sym} 1820 780 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1780 750 0 0 {name=l115 lab=bl}
+C {lab_pin.sym} 1820 750 0 1 {name=l116 lab=vss}
+T {w: 5 uA mirror} 1860 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 750 0 0 {name=MN10 L=1.2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 720 0 1 {name=l117 lab=s8}
+C {lab_pin.sym} 2220 780 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 2180 750 0 0 {name=l119 lab=bl}
+C {lab_pin.sym} 2220 750 0 1 {name=l120 lab=vss}
+T {w: 5 uA mirror} 2260 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 750 0 0 {name=MPO L=0.35 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 720 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2620 780 0 1 {name=l122 lab=po}
+C {lab_pin.sym} 2580 750 0 0 {name=l123 lab=a}
+C {lab_pin.sym} 2620 750 0 1 {name=l124 lab=vdd}
+T {w: 45 uA peak, small gate load} 2660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 750 0 0 {name=MPCO L=1 W=40 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 720 0 1 {name=l125 lab=po}
+C {lab_pin.sym} 3020 780 0 1 {name=l126 lab=x}
+C {lab_pin.sym} 2980 750 0 0 {name=l127 lab=vcp}
+C {lab_pin.sym} 3020 750 0 1 {name=l128 lab=vdd}
+T {l 1 um for z resistance} 3060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MNO L=0.35 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=l129 lab=no}
+C {lab_pin.sym} 220 1030 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 180 1000 0 0 {name=l131 lab=b}
+C {lab_pin.sym} 220 1000 0 1 {name=l132 lab=vss}
+T {w: 45 uA peak, small gate load} 260 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MNCO L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l133 lab=x}
+C {lab_pin.sym} 620 1030 0 1 {name=l134 lab=no}
+C {lab_pin.sym} 580 1000 0 0 {name=l135 lab=vcn}
+C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=vss}
+T {l 1 um for z resistance} 660 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MPZ L=0.35 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1020 1030 0 1 {name=l138 lab=pz}
+C {lab_pin.sym} 980 1000 0 0 {name=l139 lab=a}
+C {lab_pin.sym} 1020 1000 0 1 {name=l140 lab=vdd}
+T {w: 45 uA peak, small gate load} 1060 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MPCZ L=1 W=40 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=l141 lab=pz}
+C {lab_pin.sym} 1420 1030 0 1 {name=l142 lab=zp}
+C {lab_pin.sym} 1380 1000 0 0 {name=l143 lab=vcp}
+C {lab_pin.sym} 1420 1000 0 1 {name=l144 lab=vdd}
+T {l 1 um for z resistance} 1460 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=MNZ L=0.35 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l145 lab=nz}
+C {lab_pin.sym} 1820 1030 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 1780 1000 0 0 {name=l147 lab=b}
+C {lab_pin.sym} 1820 1000 0 1 {name=l148 lab=vss}
+T {w: 45 uA peak, small gate load} 1860 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1000 0 0 {name=MNCZ L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 1 {name=l149 lab=zp}
+C {lab_pin.sym} 2220 1030 0 1 {name=l150 lab=nz}
+C {lab_pin.sym} 2180 1000 0 0 {name=l151 lab=vcn}
+C {lab_pin.sym} 2220 1000 0 1 {name=l152 lab=vss}
+T {l 1 um for z resistance} 2260 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1000 0 0 {name=MPM L=0.35 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2620 1030 0 1 {name=l154 lab=pm}
+C {lab_pin.sym} 2580 1000 0 0 {name=l155 lab=a}
+C {lab_pin.sym} 2620 1000 0 1 {name=l156 lab=vdd}
+T {w: 45 uA peak, small gate load} 2660 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1000 0 0 {name=MPCM L=1 W=40 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=l157 lab=pm}
+C {lab_pin.sym} 3020 1030 0 1 {name=l158 lab=dn}
+C {lab_pin.sym} 2980 1000 0 0 {name=l159 lab=vcp}
+C {lab_pin.sym} 3020 1000 0 1 {name=l160 lab=vdd}
+T {l 1 um for z resistance} 3060 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1250 0 0 {name=MNM L=0.35 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1220 0 1 {name=l161 lab=nm}
+C {lab_pin.sym} 220 1280 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 180 1250 0 0 {name=l163 lab=b}
+C {lab_pin.sym} 220 1250 0 1 {name=l164 lab=vss}
+T {w: 45 uA peak, small gate load} 260 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1250 0 0 {name=MNCM L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1220 0 1 {name=l165 lab=dp}
+C {lab_pin.sym} 620 1280 0 1 {name=l166 lab=nm}
+C {lab_pin.sym} 580 1250 0 0 {name=l167 lab=vcn}
+C {lab_pin.sym} 620 1250 0 1 {name=l168 lab=vss}
+T {l 1 um for z resistance} 660 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=MND L=1.2 W=4.8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 1 {name=l169 lab=nd}
+C {lab_pin.sym} 1020 1280 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 980 1250 0 0 {name=l171 lab=dn}
+C {lab_pin.sym} 1020 1250 0 1 {name=l172 lab=vss}
+T {l: zn mirror match} 1060 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1250 0 0 {name=MNDC L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 1220 0 1 {name=l173 lab=dn}
+C {lab_pin.sym} 1420 1280 0 1 {name=l174 lab=nd}
+C {lab_pin.sym} 1380 1250 0 0 {name=l175 lab=vcn}
+C {lab_pin.sym} 1420 1250 0 1 {name=l176 lab=vss}
+T {low-voltage cascode, 40 uA range} 1460 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=MNE L=1.2 W=4.8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1220 0 1 {name=l177 lab=ne}
+C {lab_pin.sym} 1820 1280 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 1780 1250 0 0 {name=l179 lab=dn}
+C {lab_pin.sym} 1820 1250 0 1 {name=l180 lab=vss}
+T {l: zn mirror match} 1860 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1250 0 0 {name=MNEC L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 1220 0 1 {name=l181 lab=zn}
+C {lab_pin.sym} 2220 1280 0 1 {name=l182 lab=ne}
+C {lab_pin.sym} 2180 1250 0 0 {name=l183 lab=vcn}
+C {lab_pin.sym} 2220 1250 0 1 {name=l184 lab=vss}
+T {l 1 um for z resistance} 2260 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1250 0 0 {name=MPD L=0.5 W=18 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1220 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 2620 1280 0 1 {name=l186 lab=pd}
+C {lab_pin.sym} 2580 1250 0 0 {name=l187 lab=dp}
+C {lab_pin.sym} 2620 1250 0 1 {name=l188 lab=vdd}
+T {l: zn mirror match} 2660 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1250 0 0 {name=MPDC L=1 W=40 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 1220 0 1 {name=l189 lab=pd}
+C {lab_pin.sym} 3020 1280 0 1 {name=l190 lab=dp}
+C {lab_pin.sym} 2980 1250 0 0 {name=l191 lab=vcp}
+C {lab_pin.sym} 3020 1250 0 1 {name=l192 lab=vdd}
+T {low-voltage cascode, 40 uA range} 3060 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MPE L=0.5 W=18 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 220 1530 0 1 {name=l194 lab=pe}
+C {lab_pin.sym} 180 1500 0 0 {name=l195 lab=dp}
+C {lab_pin.sym} 220 1500 0 1 {name=l196 lab=vdd}
+T {l: zn mirror match} 260 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=MPEC L=1 W=40 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 1 {name=l197 lab=pe}
+C {lab_pin.sym} 620 1530 0 1 {name=l198 lab=zn}
+C {lab_pin.sym} 580 1500 0 0 {name=l199 lab=vcp}
+C {lab_pin.sym} 620 1500 0 1 {name=l200 lab=vdd}
+T {l 1 um for z resistance} 660 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1500 0 0 {name=RZ1 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1470 0 0 {name=l201 lab=a}
+C {lab_pin.sym} 1000 1530 0 0 {name=l202 lab=ra}
+C {lab_pin.sym} 980 1500 0 0 {name=l203 lab=vss}
+T {zero near a third of crossover} 1060 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1470 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 1400 1530 0 0 {name=l205 lab=ra}
+T {sets x resistance at 1 MHz} 1460 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=RZ2 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1470 0 0 {name=l206 lab=b}
+C {lab_pin.sym} 1800 1530 0 0 {name=l207 lab=rb}
+C {lab_pin.sym} 1780 1500 0 0 {name=l208 lab=vss}
+T {zero near a third of crossover} 1860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1500 0 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1470 0 0 {name=l209 lab=rb}
+C {lab_pin.sym} 2200 1530 0 0 {name=l210 lab=vss}
+T {sets x resistance at 1 MHz} 2260 1440 0 0 0.2 0.2 {}
+C {capa.sym} 2600 1500 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2600 1470 0 0 {name=l211 lab=a}
+C {lab_pin.sym} 2600 1530 0 0 {name=l212 lab=vss}
+C {capa.sym} 3000 1500 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 1470 0 0 {name=l213 lab=al}
+C {lab_pin.sym} 3000 1530 0 0 {name=l214 lab=vss}
+C {capa.sym} 200 1750 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 1720 0 0 {name=l215 lab=b}
+C {lab_pin.sym} 200 1780 0 0 {name=l216 lab=vss}
+C {capa.sym} 600 1750 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 1720 0 0 {name=l217 lab=bl}
+C {lab_pin.sym} 600 1780 0 0 {name=l218 lab=vss}
+C {capa.sym} 1000 1750 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 1720 0 0 {name=l219 lab=dn}
+C {lab_pin.sym} 1000 1780 0 0 {name=l220 lab=vss}
+C {capa.sym} 1400 1750 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 1720 0 0 {name=l221 lab=dp}
+C {lab_pin.sym} 1400 1780 0 0 {name=l222 lab=vss}
+C {capa.sym} 1800 1750 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1720 0 0 {name=l223 lab=f1}
+C {lab_pin.sym} 1800 1780 0 0 {name=l224 lab=vss}
+C {capa.sym} 2200 1750 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2200 1720 0 0 {name=l225 lab=f2}
+C {lab_pin.sym} 2200 1780 0 0 {name=l226 lab=vss}
+C {capa.sym} 2600 1750 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2600 1720 0 0 {name=l227 lab=ib}
+C {lab_pin.sym} 2600 1780 0 0 {name=l228 lab=vss}
+C {capa.sym} 3000 1750 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 1720 0 0 {name=l229 lab=nd}
+C {lab_pin.sym} 3000 1780 0 0 {name=l230 lab=vss}
+C {capa.sym} 200 2000 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 1970 0 0 {name=l231 lab=ne}
+C {lab_pin.sym} 200 2030 0 0 {name=l232 lab=vss}
+C {capa.sym} 600 2000 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 1970 0 0 {name=l233 lab=nm}
+C {lab_pin.sym} 600 2030 0 0 {name=l234 lab=vss}
+C {capa.sym} 1000 2000 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 1970 0 0 {name=l235 lab=no}
+C {lab_pin.sym} 1000 2030 0 0 {name=l236 lab=vss}
+C {capa.sym} 1400 2000 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 1970 0 0 {name=l237 lab=nz}
+C {lab_pin.sym} 1400 2030 0 0 {name=l238 lab=vss}
+C {capa.sym} 1800 2000 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1970 0 0 {name=l239 lab=pb}
+C {lab_pin.sym} 1800 2030 0 0 {name=l240 lab=vss}
+C {capa.sym} 2200 2000 0 0 {name=Cw16 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2200 1970 0 0 {name=l241 lab=pd}
+C {lab_pin.sym} 2200 2030 0 0 {name=l242 lab=vss}
+C {capa.sym} 2600 2000 0 0 {name=Cw17 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2600 1970 0 0 {name=l243 lab=pe}
+C {lab_pin.sym} 2600 2030 0 0 {name=l244 lab=vss}
+C {capa.sym} 3000 2000 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 1970 0 0 {name=l245 lab=pm}
+C {lab_pin.sym} 3000 2030 0 0 {name=l246 lab=vss}
+C {capa.sym} 200 2250 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2220 0 0 {name=l247 lab=po}
+C {lab_pin.sym} 200 2280 0 0 {name=l248 lab=vss}
+C {capa.sym} 600 2250 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 2220 0 0 {name=l249 lab=pz}
+C {lab_pin.sym} 600 2280 0 0 {name=l250 lab=vss}
+C {capa.sym} 1000 2250 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2220 0 0 {name=l251 lab=qn}
+C {lab_pin.sym} 1000 2280 0 0 {name=l252 lab=vss}
+C {capa.sym} 1400 2250 0 0 {name=Cw22 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 2220 0 0 {name=l253 lab=qp}
+C {lab_pin.sym} 1400 2280 0 0 {name=l254 lab=vss}
+C {capa.sym} 1800 2250 0 0 {name=Cw23 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2220 0 0 {name=l255 lab=ra}
+C {lab_pin.sym} 1800 2280 0 0 {name=l256 lab=vss}
+C {capa.sym} 2200 2250 0 0 {name=Cw24 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2200 2220 0 0 {name=l257 lab=rb}
+C {lab_pin.sym} 2200 2280 0 0 {name=l258 lab=vss}
+C {capa.sym} 2600 2250 0 0 {name=Cw25 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2600 2220 0 0 {name=l259 lab=s7}
+C {lab_pin.sym} 2600 2280 0 0 {name=l260 lab=vss}
+C {capa.sym} 3000 2250 0 0 {name=Cw26 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 2220 0 0 {name=l261 lab=s8}
+C {lab_pin.sym} 3000 2280 0 0 {name=l262 lab=vss}
+C {capa.sym} 200 2500 0 0 {name=Cw27 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2470 0 0 {name=l263 lab=tail}
+C {lab_pin.sym} 200 2530 0 0 {name=l264 lab=vss}
+C {capa.sym} 600 2500 0 0 {name=Cw28 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 2470 0 0 {name=l265 lab=vcm}
+C {lab_pin.sym} 600 2530 0 0 {name=l266 lab=vss}
+C {capa.sym} 1000 2500 0 0 {name=Cw29 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2470 0 0 {name=l267 lab=vcn}
+C {lab_pin.sym} 1000 2530 0 0 {name=l268 lab=vss}
+C {capa.sym} 1400 2500 0 0 {name=Cw30 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 2470 0 0 {name=l269 lab=vcp}
+C {lab_pin.sym} 1400 2530 0 0 {name=l270 lab=vss}
+C {capa.sym} 1800 2500 0 0 {name=Cw31 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2470 0 0 {name=l271 lab=vdd}
+C {lab_pin.sym} 1800 2530 0 0 {name=l272 lab=vss}
+C {capa.sym} 2200 2500 0 0 {name=Cw32 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2200 2470 0 0 {name=l273 lab=vfn}
+C {lab_pin.sym} 2200 2530 0 0 {name=l274 lab=vss}
+C {capa.sym} 2600 2500 0 0 {name=Cw33 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2600 2470 0 0 {name=l275 lab=vfn1}
+C {lab_pin.sym} 2600 2530 0 0 {name=l276 lab=vss}
+C {capa.sym} 3000 2500 0 0 {name=Cw34 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 2470 0 0 {name=l277 lab=vfp}
+C {lab_pin.sym} 3000 2530 0 0 {name=l278 lab=vss}
+C {capa.sym} 200 2750 0 0 {name=Cw35 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2720 0 0 {name=l279 lab=vfp1}
+C {lab_pin.sym} 200 2780 0 0 {name=l280 lab=vss}
+C {capa.sym} 600 2750 0 0 {name=Cw36 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 2720 0 0 {name=l281 lab=x}
+C {lab_pin.sym} 600 2780 0 0 {name=l282 lab=vss}
+C {capa.sym} 1000 2750 0 0 {name=Cw37 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2720 0 0 {name=l283 lab=zn}
+C {lab_pin.sym} 1000 2780 0 0 {name=l284 lab=vss}
+C {capa.sym} 1400 2750 0 0 {name=Cw38 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 2720 0 0 {name=l285 lab=zp}
+C {lab_pin.sym} 1400 2780 0 0 {name=l286 lab=vss}

@@ -334,115 +334,148 @@ C {lab_pin.sym} 1220 270 0 1 {name=l137 lab=rdb}
 C {lab_pin.sym} 1180 300 0 0 {name=l138 lab=rdet}
 C {lab_pin.sym} 1220 330 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=RRD0 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 370 0 1 {name=l141 lab=rdb}
+C {lab_pin.sym} 1300 430 0 1 {name=l142 lab=rd1}
+C {lab_pin.sym} 1280 400 0 0 {name=l143 lab=vss}
+T {ready delay, blocks settle first} 1325 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 400 0 0 {name=RRD1 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 370 0 1 {name=l144 lab=rd1}
+C {lab_pin.sym} 1360 430 0 1 {name=l145 lab=rd2}
+C {lab_pin.sym} 1340 400 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1420 400 0 0 {name=RRD2 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1420 370 0 1 {name=l147 lab=rd2}
+C {lab_pin.sym} 1420 430 0 1 {name=l148 lab=rd3}
+C {lab_pin.sym} 1400 400 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1480 400 0 0 {name=RRD3 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 370 0 1 {name=l150 lab=rd3}
+C {lab_pin.sym} 1480 430 0 1 {name=l151 lab=rdl}
+C {lab_pin.sym} 1460 400 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CRD model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 1 {name=l153 lab=rdl}
+C {lab_pin.sym} 1600 430 0 1 {name=l154 lab=vss}
+T {2 pF, tau 0.7 us} 1625 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MR2P L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 230 0 1 {name=l141 lab=ready}
-C {lab_pin.sym} 1380 200 0 0 {name=l142 lab=rdb}
-C {lab_pin.sym} 1420 170 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 1420 200 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 1420 230 0 1 {name=l155 lab=ready}
+C {lab_pin.sym} 1380 200 0 0 {name=l156 lab=rdl}
+C {lab_pin.sym} 1420 170 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 1420 200 0 1 {name=l158 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MR2N L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 1 {name=l145 lab=ready}
-C {lab_pin.sym} 1380 300 0 0 {name=l146 lab=rdb}
-C {lab_pin.sym} 1420 330 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1420 300 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1420 270 0 1 {name=l159 lab=ready}
+C {lab_pin.sym} 1380 300 0 0 {name=l160 lab=rdl}
+C {lab_pin.sym} 1420 330 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1420 300 0 1 {name=l162 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RD0 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 470 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 200 530 0 1 {name=l150 lab=d1}
-C {lab_pin.sym} 180 500 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 200 470 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 200 530 0 1 {name=l164 lab=d1}
+C {lab_pin.sym} 180 500 0 0 {name=l165 lab=vss}
 T {90 kohm units, 5 uA divider} 225 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RD1 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 470 0 1 {name=l152 lab=d1}
-C {lab_pin.sym} 300 530 0 1 {name=l153 lab=vcmr}
-C {lab_pin.sym} 280 500 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 300 470 0 1 {name=l166 lab=d1}
+C {lab_pin.sym} 300 530 0 1 {name=l167 lab=vcmr}
+C {lab_pin.sym} 280 500 0 0 {name=l168 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RD2 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 470 0 1 {name=l155 lab=vcmr}
-C {lab_pin.sym} 400 530 0 1 {name=l156 lab=d2}
-C {lab_pin.sym} 380 500 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 400 470 0 1 {name=l169 lab=vcmr}
+C {lab_pin.sym} 400 530 0 1 {name=l170 lab=d2}
+C {lab_pin.sym} 380 500 0 0 {name=l171 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RD3 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 470 0 1 {name=l158 lab=d2}
-C {lab_pin.sym} 500 530 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 480 500 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 500 470 0 1 {name=l172 lab=d2}
+C {lab_pin.sym} 500 530 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 480 500 0 0 {name=l174 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 500 0 0 {name=CFP0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 1300 530 0 1 {name=l162 lab=vcmr}
+C {lab_pin.sym} 1300 470 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1300 530 0 1 {name=l176 lab=vcmr}
 T {balances 20 pF in rake_vcm} 1325 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CFP1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 1400 530 0 1 {name=l164 lab=vcmr}
+C {lab_pin.sym} 1400 470 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 1400 530 0 1 {name=l178 lab=vcmr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CFP2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 470 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 1500 530 0 1 {name=l166 lab=vcmr}
+C {lab_pin.sym} 1500 470 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1500 530 0 1 {name=l180 lab=vcmr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CFP3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 470 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 1600 530 0 1 {name=l168 lab=vcmr}
+C {lab_pin.sym} 1600 470 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 1600 530 0 1 {name=l182 lab=vcmr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=CFP4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 470 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 1700 530 0 1 {name=l170 lab=vcmr}
+C {lab_pin.sym} 1700 470 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 1700 530 0 1 {name=l184 lab=vcmr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 500 0 0 {name=CFN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 470 0 1 {name=l171 lab=vcmr}
-C {lab_pin.sym} 1900 530 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1900 470 0 1 {name=l185 lab=vcmr}
+C {lab_pin.sym} 1900 530 0 1 {name=l186 lab=vss}
 T {vcmr follows a supply ramp} 1925 490 0 0 0.2 0.2 {}
 C {capa.sym} 0 800 0 0 {name=Cw_en m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 770 0 1 {name=l173 lab=en}
-C {lab_pin.sym} 0 830 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 0 770 0 1 {name=l187 lab=en}
+C {lab_pin.sym} 0 830 0 1 {name=l188 lab=vss}
 C {capa.sym} 100 800 0 0 {name=Cw_enb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 770 0 1 {name=l175 lab=enb}
-C {lab_pin.sym} 100 830 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 100 770 0 1 {name=l189 lab=enb}
+C {lab_pin.sym} 100 830 0 1 {name=l190 lab=vss}
 C {capa.sym} 200 800 0 0 {name=Cw_ibias m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 770 0 1 {name=l177 lab=ibias}
-C {lab_pin.sym} 200 830 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 200 770 0 1 {name=l191 lab=ibias}
+C {lab_pin.sym} 200 830 0 1 {name=l192 lab=vss}
 C {capa.sym} 300 800 0 0 {name=Cw_vbp1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 770 0 1 {name=l179 lab=vbp1}
-C {lab_pin.sym} 300 830 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 300 770 0 1 {name=l193 lab=vbp1}
+C {lab_pin.sym} 300 830 0 1 {name=l194 lab=vss}
 C {capa.sym} 400 800 0 0 {name=Cw_vbpc m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 770 0 1 {name=l181 lab=vbpc}
-C {lab_pin.sym} 400 830 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 400 770 0 1 {name=l195 lab=vbpc}
+C {lab_pin.sym} 400 830 0 1 {name=l196 lab=vss}
 C {capa.sym} 500 800 0 0 {name=Cw_pr1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 770 0 1 {name=l183 lab=pr1}
-C {lab_pin.sym} 500 830 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 500 770 0 1 {name=l197 lab=pr1}
+C {lab_pin.sym} 500 830 0 1 {name=l198 lab=vss}
 C {capa.sym} 600 800 0 0 {name=Cw_rdet m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 770 0 1 {name=l185 lab=rdet}
-C {lab_pin.sym} 600 830 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 600 770 0 1 {name=l199 lab=rdet}
+C {lab_pin.sym} 600 830 0 1 {name=l200 lab=vss}
 C {capa.sym} 700 800 0 0 {name=Cw_rdb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 770 0 1 {name=l187 lab=rdb}
-C {lab_pin.sym} 700 830 0 1 {name=l188 lab=vss}
-C {capa.sym} 800 800 0 0 {name=Cw_ready m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 770 0 1 {name=l189 lab=ready}
-C {lab_pin.sym} 800 830 0 1 {name=l190 lab=vss}
-C {capa.sym} 900 800 0 0 {name=Cw_d1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 770 0 1 {name=l191 lab=d1}
-C {lab_pin.sym} 900 830 0 1 {name=l192 lab=vss}
-C {capa.sym} 1000 800 0 0 {name=Cw_d2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 770 0 1 {name=l193 lab=d2}
-C {lab_pin.sym} 1000 830 0 1 {name=l194 lab=vss}
-C {capa.sym} 1100 800 0 0 {name=Cw_ibf1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1100 770 0 1 {name=l195 lab=ibf1}
-C {lab_pin.sym} 1100 830 0 1 {name=l196 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=Cw_ibf2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 770 0 1 {name=l197 lab=ibf2}
-C {lab_pin.sym} 1200 830 0 1 {name=l198 lab=vss}
-C {capa.sym} 1300 800 0 0 {name=Cw_ibb1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 770 0 1 {name=l199 lab=ibb1}
-C {lab_pin.sym} 1300 830 0 1 {name=l200 lab=vss}
-C {capa.sym} 1400 800 0 0 {name=Cw_ibb2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 770 0 1 {name=l201 lab=ibb2}
-C {lab_pin.sym} 1400 830 0 1 {name=l202 lab=vss}
-C {capa.sym} 1500 800 0 0 {name=Cw_ibb3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 770 0 1 {name=l203 lab=ibb3}
-C {lab_pin.sym} 1500 830 0 1 {name=l204 lab=vss}
-C {capa.sym} 1600 800 0 0 {name=Cw_ibvcm m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 770 0 1 {name=l205 lab=ibvcm}
-C {lab_pin.sym} 1600 830 0 1 {name=l206 lab=vss}
-C {capa.sym} 1700 800 0 0 {name=Cw_ibcmp m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1700 770 0 1 {name=l207 lab=ibcmp}
-C {lab_pin.sym} 1700 830 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 700 770 0 1 {name=l201 lab=rdb}
+C {lab_pin.sym} 700 830 0 1 {name=l202 lab=vss}
+C {capa.sym} 800 800 0 0 {name=Cw_rd1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 800 770 0 1 {name=l203 lab=rd1}
+C {lab_pin.sym} 800 830 0 1 {name=l204 lab=vss}
+C {capa.sym} 900 800 0 0 {name=Cw_rd2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 770 0 1 {name=l205 lab=rd2}
+C {lab_pin.sym} 900 830 0 1 {name=l206 lab=vss}
+C {capa.sym} 1000 800 0 0 {name=Cw_rd3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 770 0 1 {name=l207 lab=rd3}
+C {lab_pin.sym} 1000 830 0 1 {name=l208 lab=vss}
+C {capa.sym} 1100 800 0 0 {name=Cw_rdl m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1100 770 0 1 {name=l209 lab=rdl}
+C {lab_pin.sym} 1100 830 0 1 {name=l210 lab=vss}
+C {capa.sym} 1200 800 0 0 {name=Cw_ready m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 770 0 1 {name=l211 lab=ready}
+C {lab_pin.sym} 1200 830 0 1 {name=l212 lab=vss}
+C {capa.sym} 1300 800 0 0 {name=Cw_d1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 770 0 1 {name=l213 lab=d1}
+C {lab_pin.sym} 1300 830 0 1 {name=l214 lab=vss}
+C {capa.sym} 1400 800 0 0 {name=Cw_d2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 770 0 1 {name=l215 lab=d2}
+C {lab_pin.sym} 1400 830 0 1 {name=l216 lab=vss}
+C {capa.sym} 1500 800 0 0 {name=Cw_ibf1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 770 0 1 {name=l217 lab=ibf1}
+C {lab_pin.sym} 1500 830 0 1 {name=l218 lab=vss}
+C {capa.sym} 1600 800 0 0 {name=Cw_ibf2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 770 0 1 {name=l219 lab=ibf2}
+C {lab_pin.sym} 1600 830 0 1 {name=l220 lab=vss}
+C {capa.sym} 1700 800 0 0 {name=Cw_ibb1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1700 770 0 1 {name=l221 lab=ibb1}
+C {lab_pin.sym} 1700 830 0 1 {name=l222 lab=vss}
+C {capa.sym} 1800 800 0 0 {name=Cw_ibb2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 770 0 1 {name=l223 lab=ibb2}
+C {lab_pin.sym} 1800 830 0 1 {name=l224 lab=vss}
+C {capa.sym} 1900 800 0 0 {name=Cw_ibb3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1900 770 0 1 {name=l225 lab=ibb3}
+C {lab_pin.sym} 1900 830 0 1 {name=l226 lab=vss}
+C {capa.sym} 2000 800 0 0 {name=Cw_ibvcm m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2000 770 0 1 {name=l227 lab=ibvcm}
+C {lab_pin.sym} 2000 830 0 1 {name=l228 lab=vss}
+C {capa.sym} 2100 800 0 0 {name=Cw_ibcmp m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 770 0 1 {name=l229 lab=ibcmp}
+C {lab_pin.sym} 2100 830 0 1 {name=l230 lab=vss}
 C {capa.sym} 0 1000 0 0 {name=Cw_vcmr m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 970 0 1 {name=l209 lab=vcmr}
-C {lab_pin.sym} 0 1030 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 0 970 0 1 {name=l231 lab=vcmr}
+C {lab_pin.sym} 0 1030 0 1 {name=l232 lab=vss}

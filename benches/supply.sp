@@ -31,12 +31,12 @@ cvbp vbp 0 1p
 cvlp vlp 0 1p
 
 .save i(vdd)
-.tran 5n 40u 0 10n
-* running: cal low, clock gated off; calibrating: clock injected, comparator on
-.meas tran idd_run avg i(vdd) from=10u to=20u
-.meas tran idd_cal avg i(vdd) from=30u to=40u
 .control
-run
+tran 5n 40u 0 10n
+
+* running: cal low, clock gated off; calibrating: clock injected, comparator on
+meas tran idd_run avg i(vdd) from=10u to=20u
+meas tran idd_cal avg i(vdd) from=30u to=40u
 let running = -1e6*idd_run
 let calibrating = -1e6*idd_cal
 echo "idd_ua = $&running"

@@ -66,7 +66,7 @@ C {lab_pin.sym} 480 100 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 520 130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l20 lab=vss}
 T {copy for the pfet mirror} 545 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 100 0 0 {name=MN2 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 650 100 0 0 {name=MN2 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -75,8 +75,8 @@ C {lab_pin.sym} 670 70 0 1 {name=l21 lab=vbpc}
 C {lab_pin.sym} 630 100 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 670 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 670 100 0 1 {name=l24 lab=vss}
-T {copy for the cascode bias} 695 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MN3 L=2 W=3.6 nf=1 mult=1
+T {quarter copy, cascode bias} 695 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MN3 L=2 W=0.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -85,7 +85,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l25 lab=rdet}
 C {lab_pin.sym} 780 100 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 820 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l28 lab=vss}
-T {0.9 of reference, ready threshold} 845 90 0 0 0.2 0.2 {}
+T {0.9 of the quarter replica} 845 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MPR1 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 480 -100 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 520 -130 0 1 {name=l35 lab=pr1}
 C {lab_pin.sym} 520 -100 0 1 {name=l36 lab=vdd}
 T {cascode, short for headroom} 545 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=MPB L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=MPB L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -115,7 +115,7 @@ C {lab_pin.sym} 670 -170 0 1 {name=l37 lab=vbpc}
 C {lab_pin.sym} 630 -200 0 0 {name=l38 lab=vbpc}
 C {lab_pin.sym} 670 -230 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 670 -200 0 1 {name=l40 lab=vdd}
-T {w/l 1: two overdrives below} 695 -210 0 0 0.2 0.2 {}
+T {w/l 1/4 at 2.5 uA: two overdrives} 695 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPU1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -283,7 +283,7 @@ C {lab_pin.sym} 2620 -100 0 1 {name=l116 lab=vdd}
 C {capa.sym} 2700 -50 0 0 {name=Cw_po6 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2700 -80 0 1 {name=l117 lab=po6}
 C {lab_pin.sym} 2700 -20 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 -200 0 0 {name=MPO7 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2850 -200 0 0 {name=MPO7 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -292,8 +292,8 @@ C {lab_pin.sym} 2870 -170 0 1 {name=l119 lab=po7}
 C {lab_pin.sym} 2830 -200 0 0 {name=l120 lab=vbp1}
 C {lab_pin.sym} 2870 -230 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2870 -200 0 1 {name=l122 lab=vdd}
-T {replica for ready} 2895 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 -100 0 0 {name=MPC7 L=0.5 W=8 nf=1 mult=1
+T {quarter replica for ready} 2895 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 -100 0 0 {name=MPC7 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

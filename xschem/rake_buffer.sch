@@ -9,7 +9,7 @@ C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=ib}
 C {ipin.sym} -200 -340 0 0 {name=p4 lab=in}
 C {opin.sym} -200 -320 0 0 {name=p5 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=4 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -17,8 +17,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=vss}
-T {ib diode, l 2 um for match} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 L=2 W=4 nf=1 mult=4
+T {ib diode, long for match} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 L=4 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=ib}
 C {lab_pin.sym} 320 0 0 1 {name=l13 lab=vss}
 T {n pair tail, 5 uA units} 260 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB2 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 620 0 0 1 {name=l17 lab=vss}
 T {pfet reference 5 uA} 560 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB3 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB3 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l20 lab=nf}
 C {lab_pin.sym} 920 0 0 1 {name=l21 lab=vss}
 T {class ab sink, filtered gate} 860 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB4 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB4 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 1220 0 0 1 {name=l25 lab=vss}
 T {pfet stack 5 uA} 1160 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP0 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP0 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1520 30 0 1 {name=l27 lab=pb}
 C {lab_pin.sym} 1480 0 0 0 {name=l28 lab=pb}
 C {lab_pin.sym} 1520 0 0 1 {name=l29 lab=vdd}
 T {pfet diode 5 uA} 1460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP5 L=2 W=16 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP5 L=4 W=16 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1820 30 0 1 {name=l31 lab=tp}
 C {lab_pin.sym} 1780 0 0 0 {name=l32 lab=pb}
 C {lab_pin.sym} 1820 0 0 1 {name=l33 lab=vdd}
 T {p pair tail, 5 uA units} 1760 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP6 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP6 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -99,7 +99,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C4 model=cap_mim_m3_1 W=70 L
 C {lab_pin.sym} 900 270 0 0 {name=l46 lab=nf}
 C {lab_pin.sym} 900 330 0 0 {name=l47 lab=vss}
 T {gate filter below 1 MHz} 860 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP7 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP7 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1220 330 0 1 {name=l49 lab=vbn}
 C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 1220 300 0 1 {name=l51 lab=vdd}
 T {nfet stack 5 uA} 1160 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MN1 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MN1 L=1 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1520 330 0 1 {name=l53 lab=tn}
 C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=in}
 C {lab_pin.sym} 1520 300 0 1 {name=l55 lab=vss}
 T {weak inversion for gm and noise} 1460 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=MN2 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=MN2 L=1 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l65 lab=gp}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=dn}
 C {lab_pin.sym} 20 600 0 1 {name=l67 lab=vdd}
 T {matched to MP3} -40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MP1 L=1 W=120 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MP1 L=1 W=200 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 320 630 0 1 {name=l69 lab=gn}
 C {lab_pin.sym} 280 600 0 0 {name=l70 lab=in}
 C {lab_pin.sym} 320 600 0 1 {name=l71 lab=tp}
 T {body at source for low range} 260 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MP2 L=1 W=120 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MP2 L=1 W=200 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 2120 630 0 1 {name=l93 lab=xn}
 C {lab_pin.sym} 2080 600 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2120 600 0 1 {name=l95 lab=vss}
 T {replica of MN5} 2060 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN7 L=0.35 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN7 L=0.75 W=13.3333 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} -20 900 0 0 {name=l98 lab=xn}
 C {lab_pin.sym} 20 900 0 1 {name=l99 lab=vss}
 T {output replica, sets quiescent} -40 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MP9 L=0.35 W=60 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MP9 L=0.75 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 620 930 0 1 {name=l105 lab=vbp}
 C {lab_pin.sym} 580 900 0 0 {name=l106 lab=vbp}
 C {lab_pin.sym} 620 900 0 1 {name=l107 lab=vdd}
 T {replica of MP8} 560 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 900 0 0 {name=MN8 L=0.35 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 900 0 0 {name=MN8 L=0.75 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 920 870 0 1 {name=l108 lab=out}
 C {lab_pin.sym} 920 930 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 880 900 0 0 {name=l110 lab=gn}
 C {lab_pin.sym} 920 900 0 1 {name=l111 lab=vss}
-T {sinks 75 uA at 0.41 V} 860 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MP11 L=0.35 W=60 nf=12 mult=1
+T {sink, long for loop gain} 860 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MP11 L=0.75 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -251,22 +251,22 @@ C {lab_pin.sym} 1220 870 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 1220 930 0 1 {name=l113 lab=out}
 C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=gp}
 C {lab_pin.sym} 1220 900 0 1 {name=l115 lab=vdd}
-T {sources 75 uA at 1.21 V} 1160 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 900 0 0 {name=R1 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+T {source, long for loop gain} 1160 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 900 0 0 {name=R1 W=0.69 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 870 0 0 {name=l116 lab=out}
 C {lab_pin.sym} 1500 930 0 0 {name=l117 lab=zn}
 C {lab_pin.sym} 1480 900 0 0 {name=l118 lab=vss}
 T {zero against the largest load} 1460 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R2 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R2 W=0.69 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l119 lab=out}
 C {lab_pin.sym} 1800 930 0 0 {name=l120 lab=zp}
 C {lab_pin.sym} 1780 900 0 0 {name=l121 lab=vss}
 T {zero against the largest load} 1760 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=C1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=C1 model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 870 0 0 {name=l122 lab=zn}
 C {lab_pin.sym} 2100 930 0 0 {name=l123 lab=gn}
 T {miller, sets loop bandwidth} 2060 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l124 lab=zp}
 C {lab_pin.sym} 0 1230 0 0 {name=l125 lab=gp}
 T {miller, sets loop bandwidth} -40 1260 0 0 0.2 0.2 {}
@@ -289,10 +289,10 @@ C {capa.sym} 1800 1200 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire lo
 C {lab_pin.sym} 1800 1170 0 0 {name=l136 lab=tp}
 C {lab_pin.sym} 1800 1230 0 0 {name=l137 lab=vss}
 C {capa.sym} 2100 1200 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1170 0 0 {name=l138 lab=dn}
+C {lab_pin.sym} 2100 1170 0 0 {name=l138 lab=dp}
 C {lab_pin.sym} 2100 1230 0 0 {name=l139 lab=vss}
 C {capa.sym} 0 1500 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1470 0 0 {name=l140 lab=dp}
+C {lab_pin.sym} 0 1470 0 0 {name=l140 lab=dn}
 C {lab_pin.sym} 0 1530 0 0 {name=l141 lab=vss}
 C {capa.sym} 300 1500 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 1470 0 0 {name=l142 lab=gn}

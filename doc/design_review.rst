@@ -30,7 +30,7 @@ it is not built yet, and such a part stands in ``signoff/pending``.
      - serious
      - The vcm driver is its own cell (``rake_vcm``) budgeted at 12 ohm at 1 MHz, and the inductor bench
        runs with it in place.
-     - ``inductor`` bench; ``buffer_loop`` (``vcm_zout_ohm``); ``gain`` row
+     - ``inductor`` bench; ``gain`` row
    * - 3
      - At ss_cold V_C1 reaches 0.81 +- 0.33 V. A source-follower pull-up needs 1.83 V on its gate,
        above the 1.62 V rail.
@@ -54,8 +54,9 @@ it is not built yet, and such a part stands in ``signoff/pending``.
      - vcm noise reaches V_BP with a gain of Q at f0, and the 5 uA divider alone gives 96 uV at tt.
        With B1's resonant path the total passes 200 uV at ss_hot.
      - serious
-     - The divider is filtered (360 kohm and 10 pF, split to both rails), vcm is budgeted at 8 nV/rtHz and
-       the buffers at 15 nV/rtHz. Noise is checked at ff_cold as well as at ss_hot.
+     - The divider node carries 50 pF split between the rails (a pole near 35 kHz with the 90 kohm
+       divider), vcm is budgeted at 8 nV/rtHz and the buffers at 15 nV/rtHz. Noise is checked at
+       ff_cold as well as at ss_hot.
      - ``noise`` row at every corner
    * - 7
      - Each fault caught by a resonator row reruns it at four corners, 180 CPU minutes for two faults.

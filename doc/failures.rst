@@ -11,8 +11,15 @@ Gyrator lag
    gyrator's net phase at 1 MHz was a lag of 8.9 to 14.3 deg (inductor bench at codes 32 and 58) in
    place of the planned lead. The blocks lag far more than the plan's 0.4 deg each: each buffer lags
    about 2 deg into the ladder, and the follower's inductive X impedance (440 ohm at tt) lags the
-   legs switched to X. Fix: the lead resistor in series with C1 was raised from 877 ohm to 2.52 kohm.
-   The lead now moves with the code because of the X impedance, which is still open.
+   legs switched to X. Fix: the lead resistor in series with C1 was raised from 877 ohm to 2.52 kohm,
+   and then lowered to 1.85 kohm once the follower's X impedance fell (below). The lead still moves
+   with the code at the slow corners, which is still open.
+
+Large-signal runaway at the slow corners
+   With 200 mV at f0, the resonator at ss_hot and ss_cold grows into a rail-to-rail oscillation within
+   10 us, and calibration there ends at code 48. At 1.62 V the C1 node swings past 0.5 V from vcm in
+   the first microseconds, the buffers and followers clip, and the net lag of the gyrator (up to 3.6
+   deg at code 58, inductor bench) turns into a negative resistance. Not fixed yet.
 
 vcm in power-down
    vcm started at 1.66 V after a long power-down and took 18 us to settle, because the divider was
@@ -51,6 +58,22 @@ zn gain error
 zn lag
    zn lagged 1 deg at 1 MHz through an oversized pfet mirror (W 36, L 1). Fix: W 18, L 0.5.
 
+X impedance
+   The first cut's X impedance was 439 ohm at tt and 1.1 kohm at ss_hot, inductive, which made the
+   gyrator's net lead move by 3.7 deg across codes at tt. Fix: a second integrating stage (a low-Vt
+   pair with a mirror load, integrating on 1.25 pF in series with 18.8 kohm) ahead of the folded
+   cascode. The impedance fell to 254 ohm at tt and the spread to 1.1 deg.
+
+Preamplifier drive
+   Feeding the second stage from a replica diode in place of the preamplifier's diode node cost
+   20 deg of margin at code 63, because that node carries a proportional path that the loop needs.
+   Fix: the diode node drives the folded cascode directly.
+
+Simulator settings
+   Scratch runs gave 50 deg of margin where the sign-off run gave 61.8 deg on the same netlist,
+   because the sign-off start-up file sets ngbehavior=hsa. Fix: scratch runs use the same start-up
+   file.
+
 Buffer and vcm driver
 ---------------------
 
@@ -70,6 +93,20 @@ Miller compensation
    Miller capacitors alone gave 17.5 deg at 10 pF, and the vcm driver scaled from the buffer gave 17 deg
    at no load. Fix: nulling resistors in series with the Miller capacitors, retuned for the vcm driver.
 
+vcm driver margin at no load
+   Raising the vcm driver's output current collapsed its no-load margin to 38 deg at ss_cold, because
+   the nulling zero pushed the no-load crossover to about 100 MHz. Fix: the nulling resistor set
+   against the Miller capacitor for both loads at once.
+
+Quiescent current through the translinear loop
+   Halving the class-AB source current raised the vcm driver's output quiescent current from 165 to
+   207 uA. Fix: the replica ratio retuned with it.
+
+Buffer handover dip
+   The buffer's gain fell to 0.972 at ss_hot where its n and p input pairs hand over, with 7 mV of
+   systematic offset, from too little low-frequency loop gain. Fix: output devices at L 0.75 um,
+   which gave 0.990 and 0.6 mV.
+
 Comparator
 ----------
 
@@ -86,7 +123,13 @@ Slow recovery
 
 Trip-point shift
    A sense inverter scaled by two moved its trip point through the narrow-width effect, giving 1.6 mV
-   of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed.
+   of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed. The trim holds at tt
+   only, so the falling delay is 6.5 ns at ss_hot and 6.0 ns at ss_cold, which is still open.
+
+Five-transistor second stage
+   A five-transistor second stage saved current, but its diode node and output sat at different drain
+   voltages, so its systematic offset ran from -0.4 mV at tt to past 10 mV at ff_cold and the output
+   stuck. It was not used. Its power-down also leaked 105 uA until the mirror's sources were switched.
 
 Benches
 -------

@@ -19,7 +19,37 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice by `signoff run signoff/rake_tune.toml` on commit c9908ef (the table is that run's spec/table.md). The whole circuit calibrates at the typical corner; the slow corners are still open and their rows stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | -6.5417 | % | ss_hot | -6.5417 | 3.9493 | missed on the schematic |
+| f0 after calibration, typical corner alone | at least -4, at most 4 | -0.6783 | % | tt | -0.6783 | -0.6783 | met on the schematic |
+| f0 after calibration, over mismatch | at least -4, at most 4 | -3.1667 | % | tt sample 5 | -3.1667 | 2.4199 | met on the schematic |
+| clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 125 | 125 | met on the schematic |
+| f0 at code 32 before calibration, from 1 MHz | no limit | -0.6785 | % | tt | -25.996 | 34.148 | measured on the schematic (stretch) |
+| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 214.76 | uV rms | ss_hot | 150.48 | 214.76 | missed on the schematic |
+| V_BP noise, stretch goal | at most 100 | 214.76 | uV rms | ss_hot | 150.48 | 214.76 | missed on the schematic (stretch) |
+| THD at V_BP, 200 mV peak input at f0 | at most -40 | -0.981 | dB | ss_hot | -46.694 | -0.981 | missed on the schematic |
+| THD at V_BP, stretch goal | at most -50 | -0.981 | dB | ss_hot | -46.694 | -0.981 | missed on the schematic (stretch) |
+| V_BP gain at f0 | at least -1.5, at most 0.5 | 1.6626 | dB | ss_cold | -1.2127 | 1.6626 | missed on the schematic |
+| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 815.49 | mV | ss_cold | 178.79 | 815.49 | missed on the schematic |
+| phase margin of each follower loop, worst over both followers and codes | at least 55 | 55.724 | deg | ss_cold | 55.724 | 82.937 | met on the schematic |
+| phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 45.304 | deg | ss_cold | 45.304 | 74.514 | met on the schematic |
+| time from enable until every bias current and DC level has settled | at most 6 | 6.164 | us | ss_hot | 1.845 | 6.164 | missed on the schematic |
+| supply current at typical, 1.8 V and 27 C | at most 800 | 794.42 | uA | tt | 659.35 | 794.42 | met on the schematic |
+| largest \|model - transistors\| f0 difference over eight codes | at most 3 |  | % |  |  |  | not measured |
+| self-checking logic bench | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| routing violations of the placed and routed logic | at most 0 |  | violations |  |  |  | not measured |
+| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.8454 | deg | tt | 0.59353 | 1.8454 | met on the schematic |
+| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -3.5835 | deg | ss_cold | -3.5835 | 0.52422 | missed on the schematic |
+| comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 6.533 | ns | ss_hot | 1.743 | 6.533 | missed on the schematic |
+| buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | met on the schematic |
+
+At tt the calibrated code is 32 and f0 is 993.2 kHz (the same run's resonator bench). The supply current of 794 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 659 uA.
 
 ## Ports
 

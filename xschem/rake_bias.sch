@@ -36,6 +36,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 lab=enb}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
+T {inverter, minimum} 45 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN0 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,6 +136,7 @@ C {lab_pin.sym} 970 -270 0 1 {name=l45 lab=vbpc}
 C {lab_pin.sym} 930 -300 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 970 -330 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 970 -300 0 1 {name=l48 lab=vdd}
+T {as MPU1} 995 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPO0 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -154,6 +156,7 @@ C {lab_pin.sym} 1120 -70 0 1 {name=l53 lab=ibf1}
 C {lab_pin.sym} 1080 -100 0 0 {name=l54 lab=vbpc}
 C {lab_pin.sym} 1120 -130 0 1 {name=l55 lab=po0}
 C {lab_pin.sym} 1120 -100 0 1 {name=l56 lab=vdd}
+T {cascode, short for headroom} 1145 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1200 -50 0 0 {name=Cw_po0 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 -80 0 1 {name=l57 lab=po0}
 C {lab_pin.sym} 1200 -20 0 1 {name=l58 lab=vss}
@@ -166,6 +169,7 @@ C {lab_pin.sym} 1370 -170 0 1 {name=l59 lab=po1}
 C {lab_pin.sym} 1330 -200 0 0 {name=l60 lab=vbp1}
 C {lab_pin.sym} 1370 -230 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1370 -200 0 1 {name=l62 lab=vdd}
+T {as MPR1} 1395 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -100 0 0 {name=MPC1 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,6 +179,7 @@ C {lab_pin.sym} 1370 -70 0 1 {name=l63 lab=ibf2}
 C {lab_pin.sym} 1330 -100 0 0 {name=l64 lab=vbpc}
 C {lab_pin.sym} 1370 -130 0 1 {name=l65 lab=po1}
 C {lab_pin.sym} 1370 -100 0 1 {name=l66 lab=vdd}
+T {as MPRC} 1395 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1450 -50 0 0 {name=Cw_po1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1450 -80 0 1 {name=l67 lab=po1}
 C {lab_pin.sym} 1450 -20 0 1 {name=l68 lab=vss}
@@ -187,6 +192,7 @@ C {lab_pin.sym} 1620 -170 0 1 {name=l69 lab=po2}
 C {lab_pin.sym} 1580 -200 0 0 {name=l70 lab=vbp1}
 C {lab_pin.sym} 1620 -230 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1620 -200 0 1 {name=l72 lab=vdd}
+T {as MPR1} 1645 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPC2 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,6 +202,7 @@ C {lab_pin.sym} 1620 -70 0 1 {name=l73 lab=ibb1}
 C {lab_pin.sym} 1580 -100 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 1620 -130 0 1 {name=l75 lab=po2}
 C {lab_pin.sym} 1620 -100 0 1 {name=l76 lab=vdd}
+T {as MPRC} 1645 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1700 -50 0 0 {name=Cw_po2 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1700 -80 0 1 {name=l77 lab=po2}
 C {lab_pin.sym} 1700 -20 0 1 {name=l78 lab=vss}
@@ -208,6 +215,7 @@ C {lab_pin.sym} 1870 -170 0 1 {name=l79 lab=po3}
 C {lab_pin.sym} 1830 -200 0 0 {name=l80 lab=vbp1}
 C {lab_pin.sym} 1870 -230 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1870 -200 0 1 {name=l82 lab=vdd}
+T {as MPR1} 1895 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1850 -100 0 0 {name=MPC3 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -217,6 +225,7 @@ C {lab_pin.sym} 1870 -70 0 1 {name=l83 lab=ibb2}
 C {lab_pin.sym} 1830 -100 0 0 {name=l84 lab=vbpc}
 C {lab_pin.sym} 1870 -130 0 1 {name=l85 lab=po3}
 C {lab_pin.sym} 1870 -100 0 1 {name=l86 lab=vdd}
+T {as MPRC} 1895 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1950 -50 0 0 {name=Cw_po3 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1950 -80 0 1 {name=l87 lab=po3}
 C {lab_pin.sym} 1950 -20 0 1 {name=l88 lab=vss}
@@ -229,6 +238,7 @@ C {lab_pin.sym} 2120 -170 0 1 {name=l89 lab=po4}
 C {lab_pin.sym} 2080 -200 0 0 {name=l90 lab=vbp1}
 C {lab_pin.sym} 2120 -230 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2120 -200 0 1 {name=l92 lab=vdd}
+T {as MPR1} 2145 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MPC4 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -238,6 +248,7 @@ C {lab_pin.sym} 2120 -70 0 1 {name=l93 lab=ibb3}
 C {lab_pin.sym} 2080 -100 0 0 {name=l94 lab=vbpc}
 C {lab_pin.sym} 2120 -130 0 1 {name=l95 lab=po4}
 C {lab_pin.sym} 2120 -100 0 1 {name=l96 lab=vdd}
+T {as MPRC} 2145 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -50 0 0 {name=Cw_po4 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2200 -80 0 1 {name=l97 lab=po4}
 C {lab_pin.sym} 2200 -20 0 1 {name=l98 lab=vss}
@@ -250,6 +261,7 @@ C {lab_pin.sym} 2370 -170 0 1 {name=l99 lab=po5}
 C {lab_pin.sym} 2330 -200 0 0 {name=l100 lab=vbp1}
 C {lab_pin.sym} 2370 -230 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2370 -200 0 1 {name=l102 lab=vdd}
+T {as MPR1} 2395 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2350 -100 0 0 {name=MPC5 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,6 +271,7 @@ C {lab_pin.sym} 2370 -70 0 1 {name=l103 lab=ibvcm}
 C {lab_pin.sym} 2330 -100 0 0 {name=l104 lab=vbpc}
 C {lab_pin.sym} 2370 -130 0 1 {name=l105 lab=po5}
 C {lab_pin.sym} 2370 -100 0 1 {name=l106 lab=vdd}
+T {as MPRC} 2395 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2450 -50 0 0 {name=Cw_po5 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2450 -80 0 1 {name=l107 lab=po5}
 C {lab_pin.sym} 2450 -20 0 1 {name=l108 lab=vss}
@@ -271,6 +284,7 @@ C {lab_pin.sym} 2620 -170 0 1 {name=l109 lab=po6}
 C {lab_pin.sym} 2580 -200 0 0 {name=l110 lab=vbp1}
 C {lab_pin.sym} 2620 -230 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 2620 -200 0 1 {name=l112 lab=vdd}
+T {as MPR1} 2645 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MPC6 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -280,6 +294,7 @@ C {lab_pin.sym} 2620 -70 0 1 {name=l113 lab=ibcmp}
 C {lab_pin.sym} 2580 -100 0 0 {name=l114 lab=vbpc}
 C {lab_pin.sym} 2620 -130 0 1 {name=l115 lab=po6}
 C {lab_pin.sym} 2620 -100 0 1 {name=l116 lab=vdd}
+T {as MPRC} 2645 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2700 -50 0 0 {name=Cw_po6 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2700 -80 0 1 {name=l117 lab=po6}
 C {lab_pin.sym} 2700 -20 0 1 {name=l118 lab=vss}
@@ -302,6 +317,7 @@ C {lab_pin.sym} 2870 -70 0 1 {name=l123 lab=rdet}
 C {lab_pin.sym} 2830 -100 0 0 {name=l124 lab=vbpc}
 C {lab_pin.sym} 2870 -130 0 1 {name=l125 lab=po7}
 C {lab_pin.sym} 2870 -100 0 1 {name=l126 lab=vdd}
+T {cascode, short for headroom} 2895 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2950 -50 0 0 {name=Cw_po7 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2950 -80 0 1 {name=l127 lab=po7}
 C {lab_pin.sym} 2950 -20 0 1 {name=l128 lab=vss}
@@ -334,6 +350,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l137 lab=rdb}
 C {lab_pin.sym} 1180 300 0 0 {name=l138 lab=rdet}
 C {lab_pin.sym} 1220 330 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l140 lab=vss}
+T {minimum} 1245 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=RRD0 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l141 lab=rdb}
 C {lab_pin.sym} 1300 430 0 1 {name=l142 lab=rd1}
@@ -343,14 +360,17 @@ C {sky130_fd_pr/res_high_po.sym} 1360 400 0 0 {name=RRD1 W=0.35 L=89.5 model=res
 C {lab_pin.sym} 1360 370 0 1 {name=l144 lab=rd1}
 C {lab_pin.sym} 1360 430 0 1 {name=l145 lab=rd2}
 C {lab_pin.sym} 1340 400 0 0 {name=l146 lab=vss}
+T {as RRD0} 1385 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1420 400 0 0 {name=RRD2 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 370 0 1 {name=l147 lab=rd2}
 C {lab_pin.sym} 1420 430 0 1 {name=l148 lab=rd3}
 C {lab_pin.sym} 1400 400 0 0 {name=l149 lab=vss}
+T {as RRD0} 1445 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 400 0 0 {name=RRD3 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 370 0 1 {name=l150 lab=rd3}
 C {lab_pin.sym} 1480 430 0 1 {name=l151 lab=rdl}
 C {lab_pin.sym} 1460 400 0 0 {name=l152 lab=vss}
+T {as RRD0} 1505 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CRD model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l153 lab=rdl}
 C {lab_pin.sym} 1600 430 0 1 {name=l154 lab=vss}
@@ -364,6 +384,7 @@ C {lab_pin.sym} 1420 230 0 1 {name=l155 lab=ready}
 C {lab_pin.sym} 1380 200 0 0 {name=l156 lab=rdl}
 C {lab_pin.sym} 1420 170 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1420 200 0 1 {name=l158 lab=vdd}
+T {as MEP} 1445 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MR2N L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -373,6 +394,7 @@ C {lab_pin.sym} 1420 270 0 1 {name=l159 lab=ready}
 C {lab_pin.sym} 1380 300 0 0 {name=l160 lab=rdl}
 C {lab_pin.sym} 1420 330 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 1420 300 0 1 {name=l162 lab=vss}
+T {minimum} 1445 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RD0 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 470 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 200 530 0 1 {name=l164 lab=d1}
@@ -382,14 +404,17 @@ C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RD1 W=0.35 L=89.5 model=res_h
 C {lab_pin.sym} 300 470 0 1 {name=l166 lab=d1}
 C {lab_pin.sym} 300 530 0 1 {name=l167 lab=vcmr}
 C {lab_pin.sym} 280 500 0 0 {name=l168 lab=vss}
+T {as RRD0} 325 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RD2 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 470 0 1 {name=l169 lab=vcmr}
 C {lab_pin.sym} 400 530 0 1 {name=l170 lab=d2}
 C {lab_pin.sym} 380 500 0 0 {name=l171 lab=vss}
+T {as RRD0} 425 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RD3 W=0.35 L=89.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 470 0 1 {name=l172 lab=d2}
 C {lab_pin.sym} 500 530 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 480 500 0 0 {name=l174 lab=vss}
+T {as RRD0} 525 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 500 0 0 {name=CFP0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 470 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 1300 530 0 1 {name=l176 lab=vcmr}
@@ -397,15 +422,19 @@ T {balances 20 pF in rake_vcm} 1325 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CFP1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 470 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 1400 530 0 1 {name=l178 lab=vcmr}
+T {as CFP0} 1425 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CFP2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1500 530 0 1 {name=l180 lab=vcmr}
+T {as CFP0} 1525 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CFP3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1600 530 0 1 {name=l182 lab=vcmr}
+T {as CFP0} 1625 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=CFP4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 470 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 1700 530 0 1 {name=l184 lab=vcmr}
+T {as CFP0} 1725 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 500 0 0 {name=CFN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 470 0 1 {name=l185 lab=vcmr}
 C {lab_pin.sym} 1900 530 0 1 {name=l186 lab=vss}

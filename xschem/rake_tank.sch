@@ -32,6 +32,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 lab=calb}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=cal}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
+T {inverter, minimum} 45 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MRP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -51,6 +52,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l13 lab=readyb}
 C {lab_pin.sym} 180 100 0 0 {name=l14 lab=ready}
 C {lab_pin.sym} 220 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l16 lab=vss}
+T {inverter, minimum} 245 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MGP1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,6 +72,7 @@ C {lab_pin.sym} 570 30 0 1 {name=l21 lab=clkn}
 C {lab_pin.sym} 530 0 0 0 {name=l22 lab=cal}
 C {lab_pin.sym} 570 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 570 0 0 1 {name=l24 lab=vdd}
+T {as MCP} 595 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MGN1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,6 +82,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l25 lab=clkn}
 C {lab_pin.sym} 380 100 0 0 {name=l26 lab=clk}
 C {lab_pin.sym} 420 130 0 1 {name=l27 lab=g1}
 C {lab_pin.sym} 420 100 0 1 {name=l28 lab=vss}
+T {stacked pair, 2 um each} 445 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 100 0 0 {name=MGN2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,6 +92,7 @@ C {lab_pin.sym} 570 70 0 1 {name=l29 lab=g1}
 C {lab_pin.sym} 530 100 0 0 {name=l30 lab=cal}
 C {lab_pin.sym} 570 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 570 100 0 1 {name=l32 lab=vss}
+T {as MGN1} 595 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=MDP L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,6 +112,7 @@ C {lab_pin.sym} 770 70 0 1 {name=l37 lab=clkg}
 C {lab_pin.sym} 730 100 0 0 {name=l38 lab=clkn}
 C {lab_pin.sym} 770 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 770 100 0 1 {name=l40 lab=vss}
+T {driver pull-down} 795 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 0 0 0 {name=MAN L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,6 +132,7 @@ C {lab_pin.sym} 1120 30 0 1 {name=l45 lab=clkg}
 C {lab_pin.sym} 1080 0 0 0 {name=l46 lab=calb}
 C {lab_pin.sym} 1120 -30 0 1 {name=l47 lab=ra}
 C {lab_pin.sym} 1120 0 0 1 {name=l48 lab=vdd}
+T {pfet half, twice the nfet} 1145 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RA0 W=1.41 L=29.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l49 lab=ra}
 C {lab_pin.sym} 1300 30 0 1 {name=l50 lab=ra1}
@@ -135,14 +142,17 @@ C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RA1 W=1.41 L=29.5 model=res_hi
 C {lab_pin.sym} 1400 -30 0 1 {name=l52 lab=ra1}
 C {lab_pin.sym} 1400 30 0 1 {name=l53 lab=ra2}
 C {lab_pin.sym} 1380 0 0 0 {name=l54 lab=vss}
+T {as RA0} 1425 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RA2 W=1.41 L=29.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l55 lab=ra2}
 C {lab_pin.sym} 1500 30 0 1 {name=l56 lab=ra3}
 C {lab_pin.sym} 1480 0 0 0 {name=l57 lab=vss}
+T {as RA0} 1525 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RA3 W=1.41 L=29.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l58 lab=ra3}
 C {lab_pin.sym} 1600 30 0 1 {name=l59 lab=att}
 C {lab_pin.sym} 1580 0 0 0 {name=l60 lab=vss}
+T {as RA0} 1625 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RB W=1.41 L=25.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l61 lab=att}
 C {lab_pin.sym} 1800 30 0 1 {name=l62 lab=vcm}
@@ -167,6 +177,7 @@ C {lab_pin.sym} 170 330 0 1 {name=l68 lab=vin}
 C {lab_pin.sym} 130 300 0 0 {name=l69 lab=cal}
 C {lab_pin.sym} 170 270 0 1 {name=l70 lab=sel}
 C {lab_pin.sym} 170 300 0 1 {name=l71 lab=vdd}
+T {pfet flattens on-resistance} 195 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MKN L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,6 +197,7 @@ C {lab_pin.sym} 470 330 0 1 {name=l76 lab=att}
 C {lab_pin.sym} 430 300 0 0 {name=l77 lab=calb}
 C {lab_pin.sym} 470 270 0 1 {name=l78 lab=sel}
 C {lab_pin.sym} 470 300 0 1 {name=l79 lab=vdd}
+T {as MVP} 495 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 300 0 0 {name=R0 W=1.41 L=34.94 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 270 0 1 {name=l80 lab=sel}
 C {lab_pin.sym} 700 330 0 1 {name=l81 lab=rs1}
@@ -195,14 +207,17 @@ C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=R1 W=1.41 L=34.94 model=res_h
 C {lab_pin.sym} 800 270 0 1 {name=l83 lab=rs1}
 C {lab_pin.sym} 800 330 0 1 {name=l84 lab=rs2}
 C {lab_pin.sym} 780 300 0 0 {name=l85 lab=vss}
+T {as R0} 825 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R2 W=1.41 L=34.94 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 1 {name=l86 lab=rs2}
 C {lab_pin.sym} 900 330 0 1 {name=l87 lab=rs3}
 C {lab_pin.sym} 880 300 0 0 {name=l88 lab=vss}
+T {as R0} 925 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=R3 W=1.41 L=34.94 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 270 0 1 {name=l89 lab=rs3}
 C {lab_pin.sym} 1000 330 0 1 {name=l90 lab=bp}
 C {lab_pin.sym} 980 300 0 0 {name=l91 lab=vss}
+T {as R0} 1025 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 1 {name=l92 lab=bp}
 C {lab_pin.sym} 1200 330 0 1 {name=l93 lab=vss}
@@ -210,12 +225,15 @@ T {5 pF units} 1225 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l94 lab=bp}
 C {lab_pin.sym} 1300 330 0 1 {name=l95 lab=vss}
+T {as C0} 1325 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 1 {name=l96 lab=bp}
 C {lab_pin.sym} 1400 330 0 1 {name=l97 lab=vss}
+T {as C0} 1425 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l98 lab=bp}
 C {lab_pin.sym} 1500 330 0 1 {name=l99 lab=vss}
+T {as C0} 1525 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=RLEAD W=1.41 L=6.83 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 270 0 1 {name=l100 lab=c1}
 C {lab_pin.sym} 1700 330 0 1 {name=l101 lab=c1m}
@@ -228,9 +246,11 @@ T {c1 12.7 pF, code 32 at tt} 1925 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C11 model=cap_mim_m3_1 W=45.9 L=45.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 1 {name=l105 lab=c1m}
 C {lab_pin.sym} 2000 330 0 1 {name=l106 lab=vss}
+T {as C10} 2025 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=C12 model=cap_mim_m3_1 W=45.9 L=45.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 1 {name=l107 lab=c1m}
 C {lab_pin.sym} 2100 330 0 1 {name=l108 lab=vss}
+T {as C10} 2125 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MPBN L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -250,6 +270,7 @@ C {lab_pin.sym} 170 630 0 1 {name=l113 lab=bp}
 C {lab_pin.sym} 130 600 0 0 {name=l114 lab=ready}
 C {lab_pin.sym} 170 570 0 1 {name=l115 lab=vcm}
 C {lab_pin.sym} 170 600 0 1 {name=l116 lab=vdd}
+T {pfet half of the precharge gate} 195 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MPCN L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,6 +280,7 @@ C {lab_pin.sym} 320 570 0 1 {name=l117 lab=c1}
 C {lab_pin.sym} 280 600 0 0 {name=l118 lab=readyb}
 C {lab_pin.sym} 320 630 0 1 {name=l119 lab=vcm}
 C {lab_pin.sym} 320 600 0 1 {name=l120 lab=vss}
+T {as MAN} 345 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 600 0 0 {name=MPCP L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -268,6 +290,7 @@ C {lab_pin.sym} 470 630 0 1 {name=l121 lab=c1}
 C {lab_pin.sym} 430 600 0 0 {name=l122 lab=ready}
 C {lab_pin.sym} 470 570 0 1 {name=l123 lab=vcm}
 C {lab_pin.sym} 470 600 0 1 {name=l124 lab=vdd}
+T {as MAP} 495 590 0 0 0.2 0.2 {}
 C {capa.sym} 0 900 0 0 {name=Cw_calb m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 870 0 1 {name=l125 lab=calb}
 C {lab_pin.sym} 0 930 0 1 {name=l126 lab=vss}

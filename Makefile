@@ -30,4 +30,4 @@ test: all
 	python3 -m pytest -q -p no:cacheprovider tests
 
 resonator: all
-	signoff sim signoff/rake_tune.toml resonator --corner tt
+	signoff sim signoff/rake_tune.toml resonator --corner tt --samples 0

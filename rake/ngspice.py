@@ -21,7 +21,7 @@ def run(folder, name, text, runs=1):
     if done.returncode or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise MeasurementError(f"ngspice failed on {deck.name}: {reason}; see {log}")
-    finished = len(re.findall(r"^\s*(Doing analysis at TEMP|No. of Data Rows)", done.stdout, re.M))
+    finished = len(re.findall(r"^\s*Doing analysis at TEMP", done.stdout, re.M))
     if finished < runs:
         raise MeasurementError(f"{deck.name} finished {finished} of its {runs} analyses; see {log}")
     return log

@@ -5,8 +5,8 @@ import numpy as np
 from .measure import MeasurementError
 
 
-def read_table(path, wanted):
-    """Columns of a wrdata file by name. A missing file, column or number raises."""
+def _rows(path):
+    """The header's names and the numbers below them. A missing file or a line that is not numbers raises."""
     try:
         lines = [line.split() for line in open(path) if line.strip()]
     except OSError as error:
@@ -20,6 +20,12 @@ def read_table(path, wanted):
         raise MeasurementError(f"{path} has a line that is not numbers") from None
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise MeasurementError(f"{path} has rows of another width than its header")
+    return names, rows
+
+
+def read_table(path, wanted):
+    """Columns of a wrdata file by name."""
+    names, rows = _rows(path)
     columns = {}
     for name in wanted:
         if name.lower() not in names:
@@ -30,19 +36,7 @@ def read_table(path, wanted):
 
 def read_complex(path, wanted):
     """Complex columns of an AC table, where wrdata writes each vector as a real and an imaginary column under one name twice."""
-    try:
-        lines = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
-    if len(lines) < 3:
-        raise MeasurementError(f"{path} holds no data")
-    names = [name.lower() for name in lines[0]]
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasurementError(f"{path} has a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise MeasurementError(f"{path} has rows of another width than its header")
+    names, rows = _rows(path)
     columns = {"frequency": rows[:, 0]}
     for name in wanted:
         place = names.index(name.lower()) if name.lower() in names[1:] else 0

@@ -37,9 +37,9 @@ def settle_time(time, values, start, relative=None, absolute=None, final_window=
 
 
 def main():
-    table_path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
+    names = [name for _, signals in CASES.values() for name, _, _ in signals]
+    table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt", ["time"] + names)
     for case, (start, signals) in CASES.items():
-        table = read_table(table_path, ["time"] + [name for name, _, _ in signals])
         times = {name: settle_time(table["time"], table[name], start, relative, absolute) for name, relative, absolute in signals}
         slowest = max(times, key=times.get)
         print(f"settle_us = {times[slowest] * 1e6:.3f}")

@@ -19,7 +19,7 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice by `signoff run signoff/rake_tune.toml` on commit c9908ef (the table is that run's spec/table.md). The whole circuit calibrates at the typical corner; the slow corners are still open and their rows stand in signoff/pending.
+Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice by `signoff run signoff/rake_tune.toml` on commit c9908ef (the table is that run's spec/table.md); the clean-clone run of `.ci/run` on commit 6c4ae0a gave the same table. The whole circuit calibrates at the typical corner; the slow corners are still open and their rows stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

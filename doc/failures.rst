@@ -131,12 +131,22 @@ Five-transistor second stage
    voltages, so its systematic offset ran from -0.4 mV at tt to past 10 mV at ff_cold and the output
    stuck. It was not used. Its power-down also leaked 105 uA until the mirror's sources were switched.
 
+Clamp-copy output stage
+   Driving an exact copy of the clamp inverter as the output stage met 5 ns at every corner with a
+   quarter less current, but the gain ahead of the trip was only about 4, so the trip mismatch
+   between the clamp and its copy came back to the input almost undivided. In 10 mismatch samples at
+   tt, 6 lay beyond the bench's 10 mV ramp. It was not used.
+
 Benches
 -------
 
 Noise after save
    A save before .noise stops the noise run ("no data saved for Noise analysis"). The buffer bench
    runs its noise analysis first.
+
+Supply measures outside control
+   The supply bench printed an empty idd_ua because its .meas results, taken outside .control, could
+   not be used by let inside it. Fix: the transient and its measures run inside .control.
 
 Parameters in control lines
    A .param can't be used in a dc line inside .control, and op vectors are lost once another analysis

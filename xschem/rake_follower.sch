@@ -47,7 +47,7 @@ C {lab_pin.sym} 1420 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1380 0 0 0 {name=l15 lab=ib}
 C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=vss}
 T {w: 5 uA class-ab bias} 1460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MT L=1.2 W=12 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MT L=1.2 W=8 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 1820 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=vss}
-T {w: 30 uA tail for ota gm} 1860 40 0 0 0.2 0.2 {}
+T {w: 20 uA tail, slew left to the cascode} 1860 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MBP L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1020 530 0 1 {name=l74 lab=tail0}
 C {lab_pin.sym} 980 500 0 0 {name=l75 lab=vcm}
 C {lab_pin.sym} 1020 500 0 1 {name=l76 lab=vss}
 T {lvt: input range at 1.62 V} 1060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=ML1 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=ML1 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -190,8 +190,8 @@ C {lab_pin.sym} 1420 470 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1420 530 0 1 {name=l78 lab=n0d}
 C {lab_pin.sym} 1380 500 0 0 {name=l79 lab=n0d}
 C {lab_pin.sym} 1420 500 0 1 {name=l80 lab=vdd}
-T {diode sets the second stage reference} 1460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=ML2 L=1 W=2 nf=1 mult=1
+T {w: tail headroom at 1.62 V} 1460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=ML2 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -199,12 +199,12 @@ C {lab_pin.sym} 1820 470 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1820 530 0 1 {name=l82 lab=n0}
 C {lab_pin.sym} 1780 500 0 0 {name=l83 lab=n0d}
 C {lab_pin.sym} 1820 500 0 1 {name=l84 lab=vdd}
-T {mirror load, high gain} 1860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+T {matched to ML1} 1860 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 470 0 0 {name=l85 lab=n0}
 C {lab_pin.sym} 2200 530 0 0 {name=l86 lab=r0}
 C {lab_pin.sym} 2180 500 0 0 {name=l87 lab=vss}
-T {first zero at a third of crossover} 2260 440 0 0 0.2 0.2 {}
+T {first zero, margin at ff_cold} 2260 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C0 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 470 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 2600 530 0 0 {name=l89 lab=r0}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 1820 780 0 1 {name=l111 lab=a}
 C {lab_pin.sym} 1780 750 0 0 {name=l112 lab=vcp}
 C {lab_pin.sym} 1820 750 0 1 {name=l113 lab=vdd}
 T {cascode, bias from output replica} 1860 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 750 0 0 {name=MFPL L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 750 0 0 {name=MFPL L=0.35 W=9.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -271,8 +271,8 @@ C {lab_pin.sym} 2220 720 0 1 {name=l114 lab=al}
 C {lab_pin.sym} 2220 780 0 1 {name=l115 lab=bl}
 C {lab_pin.sym} 2180 750 0 0 {name=l116 lab=vfp}
 C {lab_pin.sym} 2220 750 0 1 {name=l117 lab=al}
-T {matches the output branch} 2260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 750 0 0 {name=MFNL L=0.35 W=2 nf=1 mult=1
+T {matches MFP} 2260 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 750 0 0 {name=MFNL L=0.35 W=4.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -280,8 +280,8 @@ C {lab_pin.sym} 2620 720 0 1 {name=l118 lab=al}
 C {lab_pin.sym} 2620 780 0 1 {name=l119 lab=bl}
 C {lab_pin.sym} 2580 750 0 0 {name=l120 lab=vfn}
 C {lab_pin.sym} 2620 750 0 1 {name=l121 lab=vss}
-T {matches the output branch} 2660 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 750 0 0 {name=MFP L=0.35 W=4 nf=1 mult=1
+T {matches MFN} 2660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 750 0 0 {name=MFP L=0.35 W=9.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -289,8 +289,8 @@ C {lab_pin.sym} 3020 720 0 1 {name=l122 lab=a}
 C {lab_pin.sym} 3020 780 0 1 {name=l123 lab=b}
 C {lab_pin.sym} 2980 750 0 0 {name=l124 lab=vfp}
 C {lab_pin.sym} 3020 750 0 1 {name=l125 lab=a}
-T {own well, no body effect} 3060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MFN L=0.35 W=2 nf=1 mult=1
+T {w: cascode current at iq} 3060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MFN L=0.35 W=4.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -298,7 +298,7 @@ C {lab_pin.sym} 220 970 0 1 {name=l126 lab=a}
 C {lab_pin.sym} 220 1030 0 1 {name=l127 lab=b}
 C {lab_pin.sym} 180 1000 0 0 {name=l128 lab=vfn}
 C {lab_pin.sym} 220 1000 0 1 {name=l129 lab=vss}
-T {class-ab control nmos} 260 1040 0 0 0.2 0.2 {}
+T {w: cascode current at iq} 260 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MN7 L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -515,21 +515,21 @@ C {lab_pin.sym} 220 1780 0 1 {name=l223 lab=zn}
 C {lab_pin.sym} 180 1750 0 0 {name=l224 lab=vcp}
 C {lab_pin.sym} 220 1750 0 1 {name=l225 lab=vdd}
 T {l 1 um for z resistance} 260 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1750 0 0 {name=RZ1 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1750 0 0 {name=RZ1 W=0.69 L=10.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1720 0 0 {name=l226 lab=a}
 C {lab_pin.sym} 600 1780 0 0 {name=l227 lab=ra}
 C {lab_pin.sym} 580 1750 0 0 {name=l228 lab=vss}
 T {second zero below crossover} 660 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1750 0 0 {name=CC1 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1750 0 0 {name=CC1 model=cap_mim_m3_1 W=42.3 L=42.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1720 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 1000 1780 0 0 {name=l230 lab=ra}
-T {second integrator, sets x resistance} 1060 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 1750 0 0 {name=RZ2 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
+T {second integrator, sets x impedance} 1060 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1750 0 0 {name=RZ2 W=0.69 L=10.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1720 0 0 {name=l231 lab=b}
 C {lab_pin.sym} 1400 1780 0 0 {name=l232 lab=rb}
 C {lab_pin.sym} 1380 1750 0 0 {name=l233 lab=vss}
 T {second zero below crossover} 1460 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1750 0 0 {name=CC2 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1750 0 0 {name=CC2 model=cap_mim_m3_1 W=42.3 L=42.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1720 0 0 {name=l234 lab=rb}
 C {lab_pin.sym} 1800 1780 0 0 {name=l235 lab=vss}
 T {second integrator, sets x resistance} 1860 1690 0 0 0.2 0.2 {}

@@ -229,7 +229,7 @@ T {as MPRC} 1895 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1950 -50 0 0 {name=Cw_po3 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1950 -80 0 1 {name=l87 lab=po3}
 C {lab_pin.sym} 1950 -20 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPO4 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPO4 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -238,8 +238,8 @@ C {lab_pin.sym} 2120 -170 0 1 {name=l89 lab=po4}
 C {lab_pin.sym} 2080 -200 0 0 {name=l90 lab=vbp1}
 C {lab_pin.sym} 2120 -230 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2120 -200 0 1 {name=l92 lab=vdd}
-T {as MPR1} 2145 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MPC4 L=0.5 W=8 nf=1 mult=1
+T {5 uA: vlp buffer drives the pin only} 2145 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MPC4 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

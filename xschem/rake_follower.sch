@@ -155,7 +155,7 @@ C {lab_pin.sym} 3020 280 0 1 {name=l62 lab=vfp}
 C {lab_pin.sym} 2980 250 0 0 {name=l63 lab=vfp}
 C {lab_pin.sym} 3020 250 0 1 {name=l64 lab=vfp1}
 T {replica of class-ab pmos} 3060 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MT0 L=1.2 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MT0 L=1.2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -163,8 +163,8 @@ C {lab_pin.sym} 220 470 0 1 {name=l65 lab=tail0}
 C {lab_pin.sym} 220 530 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l67 lab=ib}
 C {lab_pin.sym} 220 500 0 1 {name=l68 lab=vss}
-T {w: preamplifier tail} 260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MA1 L=0.5 W=4 nf=2 mult=1
+T {w: 20 uA preamplifier tail for noise} 260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MA1 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -172,8 +172,8 @@ C {lab_pin.sym} 620 470 0 1 {name=l69 lab=n0d}
 C {lab_pin.sym} 620 530 0 1 {name=l70 lab=tail0}
 C {lab_pin.sym} 580 500 0 0 {name=l71 lab=x}
 C {lab_pin.sym} 620 500 0 1 {name=l72 lab=vss}
-T {lvt: input range at 1.62 V} 660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MA2 L=0.5 W=4 nf=2 mult=1
+T {lvt, wide: input noise at high codes} 660 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MA2 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -181,8 +181,8 @@ C {lab_pin.sym} 1020 470 0 1 {name=l73 lab=n0}
 C {lab_pin.sym} 1020 530 0 1 {name=l74 lab=tail0}
 C {lab_pin.sym} 980 500 0 0 {name=l75 lab=vcm}
 C {lab_pin.sym} 1020 500 0 1 {name=l76 lab=vss}
-T {lvt: input range at 1.62 V} 1060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=ML1 L=1 W=6 nf=1 mult=1
+T {matched to MA1} 1060 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=ML1 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -190,8 +190,8 @@ C {lab_pin.sym} 1420 470 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1420 530 0 1 {name=l78 lab=n0d}
 C {lab_pin.sym} 1380 500 0 0 {name=l79 lab=n0d}
 C {lab_pin.sym} 1420 500 0 1 {name=l80 lab=vdd}
-T {w: tail headroom at 1.62 V} 1460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=ML2 L=1 W=6 nf=1 mult=1
+T {w: tail headroom at 1.62 V, l 1 for speed} 1460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=ML2 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -200,15 +200,15 @@ C {lab_pin.sym} 1820 530 0 1 {name=l82 lab=n0}
 C {lab_pin.sym} 1780 500 0 0 {name=l83 lab=n0d}
 C {lab_pin.sym} 1820 500 0 1 {name=l84 lab=vdd}
 T {matched to ML1} 1860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=18.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 470 0 0 {name=l85 lab=n0}
 C {lab_pin.sym} 2200 530 0 0 {name=l86 lab=r0}
 C {lab_pin.sym} 2180 500 0 0 {name=l87 lab=vss}
 T {first zero, margin at ff_cold} 2260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C0 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C0 model=cap_mim_m3_1 W=32.6 L=32.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 470 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 2600 530 0 0 {name=l89 lab=r0}
-T {first integrator} 2660 440 0 0 0.2 0.2 {}
+T {first integrator, scaled with the preamplifier gm} 2660 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 500 0 0 {name=M1 L=0.5 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -443,7 +443,7 @@ C {lab_pin.sym} 220 1530 0 1 {name=l191 lab=nm}
 C {lab_pin.sym} 180 1500 0 0 {name=l192 lab=vcn}
 C {lab_pin.sym} 220 1500 0 1 {name=l193 lab=vss}
 T {l 1 um for z resistance} 260 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MND L=1.2 W=4.8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MND L=2.4 W=9.6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -451,7 +451,7 @@ C {lab_pin.sym} 620 1470 0 1 {name=l194 lab=nd}
 C {lab_pin.sym} 620 1530 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 580 1500 0 0 {name=l196 lab=dn}
 C {lab_pin.sym} 620 1500 0 1 {name=l197 lab=vss}
-T {l: zn mirror match} 660 1540 0 0 0.2 0.2 {}
+T {area: flicker noise into zn} 660 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=MNDC L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -461,7 +461,7 @@ C {lab_pin.sym} 1020 1530 0 1 {name=l199 lab=nd}
 C {lab_pin.sym} 980 1500 0 0 {name=l200 lab=vcn}
 C {lab_pin.sym} 1020 1500 0 1 {name=l201 lab=vss}
 T {low-voltage cascode, 40 uA range} 1060 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MNE L=1.2 W=4.8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MNE L=2.4 W=9.6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -469,7 +469,7 @@ C {lab_pin.sym} 1420 1470 0 1 {name=l202 lab=ne}
 C {lab_pin.sym} 1420 1530 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1380 1500 0 0 {name=l204 lab=dn}
 C {lab_pin.sym} 1420 1500 0 1 {name=l205 lab=vss}
-T {l: zn mirror match} 1460 1540 0 0 0.2 0.2 {}
+T {matched to MND} 1460 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1500 0 0 {name=MNEC L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

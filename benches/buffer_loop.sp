@@ -6,7 +6,7 @@ vcm vcm 0 {half}
 
 * rake_buffer into ladder 1 and the comparator
 vdda vdd vdda 0
-iiba vdd iba 10u
+iiba vdd iba 5u
 vina srca 0 dc {half} ac 1
 rsa srca ina 100
 xa vdda 0 iba ina outa rake_buffer
@@ -14,7 +14,7 @@ xrla outa vcm 0 sky130_fd_pr__res_high_po W=1.41 L=21.7 mult=1
 cla outa 0 0.35p
 
 * same, with the largest pin load
-iibb vdd ibb 10u
+iibb vdd ibb 5u
 vinb srcb 0 dc {half} ac 1
 rsb srcb inb 100
 xb vdd 0 ibb inb outb rake_buffer
@@ -30,7 +30,7 @@ rlc outc vcm 5k
 
 * rake_vcm from the bias divider, 0 and 50 pF on the pin
 vddd vdd vddd 0
-iibd vdd ibd 10u
+iibd vdd ibd 5u
 xrd1 vdd divd 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
 vdivd divd0 0 dc 0 ac 1
 xrd2 divd divd0 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
@@ -39,7 +39,7 @@ xd vddd 0 ibd divd vcmd rake_vcm
 cld vcmd 0 2p
 idcd vcmd 0 20u
 
-iibe vdd ibe 10u
+iibe vdd ibe 5u
 xre1 vdd dive 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
 vdive dive0 0 dc 0 ac 1
 xre2 dive dive0 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
@@ -49,7 +49,7 @@ cle vcme 0 52p
 idce vcme 0 20u
 
 * output impedance, ac current into the pin
-iibf vdd ibf 10u
+iibf vdd ibf 5u
 xrf1 vdd divf 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
 xrf2 divf 0 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
 cdivf divf 0 3p
@@ -58,7 +58,7 @@ clf vcmf 0 2p
 idcf vcmf 0 dc 20u ac 1
 
 * start-up, bias current from zero with the divider settled
-iibg vdd ibg pwl(0 0 1u 0 1.1u 10u)
+iibg vdd ibg pwl(0 0 1u 0 1.1u 5u)
 xrg1 vdd divg 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
 xrg2 divg 0 0 sky130_fd_pr__res_high_po W=0.35 L=194 mult=1
 cdivg divg 0 3p

@@ -3,7 +3,7 @@ rake_comparator delay, offset, supply current and power-down
 vsupply vdd 0 {vdd}
 vmeter vdd vdut 0
 vhalf half 0 {vdd/2}
-ibias vdd ib 10u
+ibias vdd ib 5u
 
 * en low to 0.4 us, then high with a 1 ns edge
 ven enable 0 pwl(0 0 0.4u 0 0.401u {vdd})

@@ -21,7 +21,7 @@ vhold hold 0 {vcm}
 * offset current, and is open at 1 MHz
 * f1 (zn into c1, zp at vdd), code 1
 vsup_f1c1 vdd vdd_f1c1 0
-iib_f1c1 vdd ib_f1c1 10u
+iib_f1c1 vdd ib_f1c1 5u
 vvcm_f1c1 vcms_f1c1 0 {vcm}
 rvcm_f1c1 vcms_f1c1 vcm_f1c1 10
 vinj_f1c1 vcm_f1c1 vp_f1c1 0 ac 0
@@ -36,7 +36,7 @@ lhold_f1c1 zl_f1c1 hold 1k
 
 * f1 (zn into c1, zp at vdd), code 32
 vsup_f1c32 vdd vdd_f1c32 0
-iib_f1c32 vdd ib_f1c32 10u
+iib_f1c32 vdd ib_f1c32 5u
 vvcm_f1c32 vcms_f1c32 0 {vcm}
 rvcm_f1c32 vcms_f1c32 vcm_f1c32 10
 vinj_f1c32 vcm_f1c32 vp_f1c32 0 ac 0
@@ -51,7 +51,7 @@ lhold_f1c32 zl_f1c32 hold 1k
 
 * f1 (zn into c1, zp at vdd), code 63
 vsup_f1c63 vdd vdd_f1c63 0
-iib_f1c63 vdd ib_f1c63 10u
+iib_f1c63 vdd ib_f1c63 5u
 vvcm_f1c63 vcms_f1c63 0 {vcm}
 rvcm_f1c63 vcms_f1c63 vcm_f1c63 10
 vinj_f1c63 vcm_f1c63 vp_f1c63 0 ac 0
@@ -66,7 +66,7 @@ lhold_f1c63 zl_f1c63 hold 1k
 
 * f2 (zp into the tank, zn at vss), code 1
 vsup_f2c1 vdd vdd_f2c1 0
-iib_f2c1 vdd ib_f2c1 10u
+iib_f2c1 vdd ib_f2c1 5u
 vvcm_f2c1 vcms_f2c1 0 {vcm}
 rvcm_f2c1 vcms_f2c1 vcm_f2c1 10
 vinj_f2c1 vcm_f2c1 vp_f2c1 0 ac 0
@@ -80,7 +80,7 @@ xtank_f2c1 zl_f2c1 hold tank
 
 * f2 (zp into the tank, zn at vss), code 32
 vsup_f2c32 vdd vdd_f2c32 0
-iib_f2c32 vdd ib_f2c32 10u
+iib_f2c32 vdd ib_f2c32 5u
 vvcm_f2c32 vcms_f2c32 0 {vcm}
 rvcm_f2c32 vcms_f2c32 vcm_f2c32 10
 vinj_f2c32 vcm_f2c32 vp_f2c32 0 ac 0
@@ -94,7 +94,7 @@ xtank_f2c32 zl_f2c32 hold tank
 
 * f2 (zp into the tank, zn at vss), code 63
 vsup_f2c63 vdd vdd_f2c63 0
-iib_f2c63 vdd ib_f2c63 10u
+iib_f2c63 vdd ib_f2c63 5u
 vvcm_f2c63 vcms_f2c63 0 {vcm}
 rvcm_f2c63 vcms_f2c63 vcm_f2c63 10
 vinj_f2c63 vcm_f2c63 vp_f2c63 0 ac 0
@@ -108,7 +108,7 @@ xtank_f2c63 zl_f2c63 hold tank
 
 * z and x held, 0 into x, code 32
 vsup_lo vdd vdd_lo 0
-iib_lo vdd ib_lo 10u
+iib_lo vdd ib_lo 5u
 vvcm_lo vcms_lo 0 {vcm}
 rvcm_lo vcms_lo vcm_lo 10
 vinj_lo vcm_lo vp_lo 0 ac 0
@@ -123,7 +123,7 @@ iix_lo 0 x_lo 0
 
 * z and x held, 0 into x, code 32
 vsup_mid vdd vdd_mid 0
-iib_mid vdd ib_mid 10u
+iib_mid vdd ib_mid 5u
 vvcm_mid vcms_mid 0 {vcm}
 rvcm_mid vcms_mid vcm_mid 10
 vinj_mid vcm_mid vp_mid 0 ac 0
@@ -138,7 +138,7 @@ iix_mid 0 x_mid 0
 
 * z and x held, 0 into x, code 32
 vsup_hi vdd vdd_hi 0
-iib_hi vdd ib_hi 10u
+iib_hi vdd ib_hi 5u
 vvcm_hi vcms_hi 0 {vcm}
 rvcm_hi vcms_hi vcm_hi 10
 vinj_hi vcm_hi vp_hi 0 ac 0
@@ -153,7 +153,7 @@ iix_hi 0 x_hi 0
 
 * z and x held, 40u into x, code 32
 vsup_sink vdd vdd_sink 0
-iib_sink vdd ib_sink 10u
+iib_sink vdd ib_sink 5u
 vvcm_sink vcms_sink 0 {vcm}
 rvcm_sink vcms_sink vcm_sink 10
 vinj_sink vcm_sink vp_sink 0 ac 0
@@ -168,7 +168,7 @@ iix_sink 0 x_sink 40u
 
 * z and x held, -40u into x, code 32
 vsup_source vdd vdd_source 0
-iib_source vdd ib_source 10u
+iib_source vdd ib_source 5u
 vvcm_source vcms_source 0 {vcm}
 rvcm_source vcms_source vcm_source 10
 vinj_source vcm_source vp_source 0 ac 0

@@ -87,7 +87,7 @@ C {lab_pin.sym} 780 100 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 820 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l28 lab=vss}
 T {0.9 of the quarter replica} 845 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MPR1 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MPR1 L=2 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -96,8 +96,8 @@ C {lab_pin.sym} 520 -170 0 1 {name=l29 lab=pr1}
 C {lab_pin.sym} 480 -200 0 0 {name=l30 lab=vbp1}
 C {lab_pin.sym} 520 -230 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 520 -200 0 1 {name=l32 lab=vdd}
-T {w/l 4, matches outputs} 545 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MPRC L=0.5 W=8 nf=1 mult=1
+T {two units of MPO0, w/l 2} 545 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MPRC L=0.5 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -106,7 +106,7 @@ C {lab_pin.sym} 520 -70 0 1 {name=l33 lab=vbp1}
 C {lab_pin.sym} 480 -100 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 520 -130 0 1 {name=l35 lab=pr1}
 C {lab_pin.sym} 520 -100 0 1 {name=l36 lab=vdd}
-T {cascode, short for headroom} 545 -110 0 0 0.2 0.2 {}
+T {two units of MPC0} 545 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=MPB L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ C {lab_pin.sym} 930 -300 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 970 -330 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 970 -300 0 1 {name=l48 lab=vdd}
 T {as MPU1} 995 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPO0 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPO0 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -146,8 +146,8 @@ C {lab_pin.sym} 1120 -170 0 1 {name=l49 lab=po0}
 C {lab_pin.sym} 1080 -200 0 0 {name=l50 lab=vbp1}
 C {lab_pin.sym} 1120 -230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1120 -200 0 1 {name=l52 lab=vdd}
-T {10 uA out} 1145 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MPC0 L=0.5 W=8 nf=1 mult=1
+T {5 uA out, half of MPR1} 1145 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MPC0 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -160,7 +160,7 @@ T {cascode, short for headroom} 1145 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1200 -50 0 0 {name=Cw_po0 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 -80 0 1 {name=l57 lab=po0}
 C {lab_pin.sym} 1200 -20 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -200 0 0 {name=MPO1 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -200 0 0 {name=MPO1 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -169,8 +169,8 @@ C {lab_pin.sym} 1370 -170 0 1 {name=l59 lab=po1}
 C {lab_pin.sym} 1330 -200 0 0 {name=l60 lab=vbp1}
 C {lab_pin.sym} 1370 -230 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1370 -200 0 1 {name=l62 lab=vdd}
-T {as MPR1} 1395 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -100 0 0 {name=MPC1 L=0.5 W=8 nf=1 mult=1
+T {as MPO0} 1395 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -100 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -179,11 +179,11 @@ C {lab_pin.sym} 1370 -70 0 1 {name=l63 lab=ibf2}
 C {lab_pin.sym} 1330 -100 0 0 {name=l64 lab=vbpc}
 C {lab_pin.sym} 1370 -130 0 1 {name=l65 lab=po1}
 C {lab_pin.sym} 1370 -100 0 1 {name=l66 lab=vdd}
-T {as MPRC} 1395 -110 0 0 0.2 0.2 {}
+T {as MPC0} 1395 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1450 -50 0 0 {name=Cw_po1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1450 -80 0 1 {name=l67 lab=po1}
 C {lab_pin.sym} 1450 -20 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPO2 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPO2 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -192,8 +192,8 @@ C {lab_pin.sym} 1620 -170 0 1 {name=l69 lab=po2}
 C {lab_pin.sym} 1580 -200 0 0 {name=l70 lab=vbp1}
 C {lab_pin.sym} 1620 -230 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1620 -200 0 1 {name=l72 lab=vdd}
-T {as MPR1} 1645 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPC2 L=0.5 W=8 nf=1 mult=1
+T {as MPO0} 1645 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -202,11 +202,11 @@ C {lab_pin.sym} 1620 -70 0 1 {name=l73 lab=ibb1}
 C {lab_pin.sym} 1580 -100 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 1620 -130 0 1 {name=l75 lab=po2}
 C {lab_pin.sym} 1620 -100 0 1 {name=l76 lab=vdd}
-T {as MPRC} 1645 -110 0 0 0.2 0.2 {}
+T {as MPC0} 1645 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1700 -50 0 0 {name=Cw_po2 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1700 -80 0 1 {name=l77 lab=po2}
 C {lab_pin.sym} 1700 -20 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 -200 0 0 {name=MPO3 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -200 0 0 {name=MPO3 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1870 -170 0 1 {name=l79 lab=po3}
 C {lab_pin.sym} 1830 -200 0 0 {name=l80 lab=vbp1}
 C {lab_pin.sym} 1870 -230 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1870 -200 0 1 {name=l82 lab=vdd}
-T {as MPR1} 1895 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 -100 0 0 {name=MPC3 L=0.5 W=8 nf=1 mult=1
+T {as MPO0} 1895 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -100 0 0 {name=MPC3 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1870 -70 0 1 {name=l83 lab=ibb2}
 C {lab_pin.sym} 1830 -100 0 0 {name=l84 lab=vbpc}
 C {lab_pin.sym} 1870 -130 0 1 {name=l85 lab=po3}
 C {lab_pin.sym} 1870 -100 0 1 {name=l86 lab=vdd}
-T {as MPRC} 1895 -110 0 0 0.2 0.2 {}
+T {as MPC0} 1895 -110 0 0 0.2 0.2 {}
 C {capa.sym} 1950 -50 0 0 {name=Cw_po3 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1950 -80 0 1 {name=l87 lab=po3}
 C {lab_pin.sym} 1950 -20 0 1 {name=l88 lab=vss}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 2120 -170 0 1 {name=l89 lab=po4}
 C {lab_pin.sym} 2080 -200 0 0 {name=l90 lab=vbp1}
 C {lab_pin.sym} 2120 -230 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2120 -200 0 1 {name=l92 lab=vdd}
-T {5 uA: vlp buffer drives the pin only} 2145 -210 0 0 0.2 0.2 {}
+T {as MPO0} 2145 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MPC4 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,11 +248,11 @@ C {lab_pin.sym} 2120 -70 0 1 {name=l93 lab=ibb3}
 C {lab_pin.sym} 2080 -100 0 0 {name=l94 lab=vbpc}
 C {lab_pin.sym} 2120 -130 0 1 {name=l95 lab=po4}
 C {lab_pin.sym} 2120 -100 0 1 {name=l96 lab=vdd}
-T {as MPRC} 2145 -110 0 0 0.2 0.2 {}
+T {as MPC0} 2145 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -50 0 0 {name=Cw_po4 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2200 -80 0 1 {name=l97 lab=po4}
 C {lab_pin.sym} 2200 -20 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 -200 0 0 {name=MPO5 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2350 -200 0 0 {name=MPO5 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -261,8 +261,8 @@ C {lab_pin.sym} 2370 -170 0 1 {name=l99 lab=po5}
 C {lab_pin.sym} 2330 -200 0 0 {name=l100 lab=vbp1}
 C {lab_pin.sym} 2370 -230 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2370 -200 0 1 {name=l102 lab=vdd}
-T {as MPR1} 2395 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 -100 0 0 {name=MPC5 L=0.5 W=8 nf=1 mult=1
+T {as MPO0} 2395 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 -100 0 0 {name=MPC5 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -271,11 +271,11 @@ C {lab_pin.sym} 2370 -70 0 1 {name=l103 lab=ibvcm}
 C {lab_pin.sym} 2330 -100 0 0 {name=l104 lab=vbpc}
 C {lab_pin.sym} 2370 -130 0 1 {name=l105 lab=po5}
 C {lab_pin.sym} 2370 -100 0 1 {name=l106 lab=vdd}
-T {as MPRC} 2395 -110 0 0 0.2 0.2 {}
+T {as MPC0} 2395 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2450 -50 0 0 {name=Cw_po5 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2450 -80 0 1 {name=l107 lab=po5}
 C {lab_pin.sym} 2450 -20 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=MPO6 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=MPO6 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -284,8 +284,8 @@ C {lab_pin.sym} 2620 -170 0 1 {name=l109 lab=po6}
 C {lab_pin.sym} 2580 -200 0 0 {name=l110 lab=vbp1}
 C {lab_pin.sym} 2620 -230 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 2620 -200 0 1 {name=l112 lab=vdd}
-T {as MPR1} 2645 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MPC6 L=0.5 W=8 nf=1 mult=1
+T {as MPO0} 2645 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MPC6 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -294,7 +294,7 @@ C {lab_pin.sym} 2620 -70 0 1 {name=l113 lab=ibcmp}
 C {lab_pin.sym} 2580 -100 0 0 {name=l114 lab=vbpc}
 C {lab_pin.sym} 2620 -130 0 1 {name=l115 lab=po6}
 C {lab_pin.sym} 2620 -100 0 1 {name=l116 lab=vdd}
-T {as MPRC} 2645 -110 0 0 0.2 0.2 {}
+T {as MPC0} 2645 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2700 -50 0 0 {name=Cw_po6 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2700 -80 0 1 {name=l117 lab=po6}
 C {lab_pin.sym} 2700 -20 0 1 {name=l118 lab=vss}

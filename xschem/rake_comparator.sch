@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
 T {minimum size} 70 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M3 L=1 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M3 L=1 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=ib}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=vss}
-T {ib diode, 10 uA at 2 uA/um} 370 -10 0 0 0.2 0.2 {}
+T {ib diode, 5 uA at 2 uA/um} 370 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,7 +11,7 @@ C {ipin.sym} 0 -240 0 0 {name=p4 lab=vcm}
 C {iopin.sym} 0 -220 0 0 {name=p5 lab=x}
 C {opin.sym} 0 -200 0 0 {name=p6 lab=zp}
 C {opin.sym} 0 -180 0 0 {name=p7 lab=zn}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 L=1.2 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 L=1.2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {ib diode, l 1.2 um for match} 260 40 0 0 0.2 0.2 {}
+T {ib diode at 5 uA, l 1.2 um for match} 260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB1 L=1.2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -9,7 +9,7 @@ C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=ib}
 C {ipin.sym} -200 -340 0 0 {name=p4 lab=in}
 C {opin.sym} -200 -320 0 0 {name=p5 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -164,7 +164,7 @@ C {lab_pin.sym} 220 530 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l67 lab=ib}
 C {lab_pin.sym} 220 500 0 1 {name=l68 lab=vss}
 T {w: 20 uA preamplifier tail for noise} 260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MA1 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MA1 L=0.5 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 620 530 0 1 {name=l70 lab=tail0}
 C {lab_pin.sym} 580 500 0 0 {name=l71 lab=x}
 C {lab_pin.sym} 620 500 0 1 {name=l72 lab=vss}
 T {lvt, wide: input noise at high codes} 660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MA2 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MA2 L=0.5 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -200,12 +200,12 @@ C {lab_pin.sym} 1820 530 0 1 {name=l82 lab=n0}
 C {lab_pin.sym} 1780 500 0 0 {name=l83 lab=n0d}
 C {lab_pin.sym} 1820 500 0 1 {name=l84 lab=vdd}
 T {matched to ML1} 1860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=18.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=15.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 470 0 0 {name=l85 lab=n0}
 C {lab_pin.sym} 2200 530 0 0 {name=l86 lab=r0}
 C {lab_pin.sym} 2180 500 0 0 {name=l87 lab=vss}
 T {first zero, margin at ff_cold} 2260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C0 model=cap_mim_m3_1 W=32.6 L=32.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C0 model=cap_mim_m3_1 W=35.7 L=35.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 470 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 2600 530 0 0 {name=l89 lab=r0}
 T {first integrator, scaled with the preamplifier gm} 2660 440 0 0 0.2 0.2 {}

@@ -3,9 +3,10 @@ Design review findings
 
 The plan was reviewed before design work by readers who had only the specification and the plan.
 Each finding below was worked as a concrete case, and the plan was changed where a fix is given.
-No limit of the specification was eased. The table also holds the cases of the second reading of
-the plan (C1 and C2). A test or run named here exists in the project unless the last column says
-it is not built yet, and such a part stands in ``signoff/pending``.
+No limit of the specification was eased. The table also holds cases 12 to 14 from a later reading
+of the same documents and the cases of the second reading of the plan (C1 and C2). A test or run
+named here exists in the project unless the last column says it is not built yet, and such a part
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +90,35 @@ it is not built yet, and such a part stands in ``signoff/pending``.
      - The budget uses Q during calibration and carries a 5 mV DC error line, with the zn offset held to
        0.3 uA.
      - ``f0_error`` and ``f0_error_mismatch`` rows
+   * - 12
+     - The clock still drives the attenuator after calibration. With the input switch open, about 40
+       to 70 uV of 1 MHz couples into V_BP while running, at the frequency that the chip measures.
+     - minor
+     - cal gates the clock in ``rake_tank``, and the attenuator's own switch opens, so its node is
+       held at vcm through its resistor.
+     - ``supply`` bench, running state with the clock at its pin and vin quiet: ``spur_dbv`` is the
+       1 MHz component of vbp over 9 to 19 us (row ``clock_spur``, at most -130 dBV, the noise that
+       the ``noise`` row allows at f0 in a 1 Hz bandwidth with Q = 4)
+   * - 13
+     - vdd ripple at the switching frequency appears at V_BP about 2.55 times larger, and during
+       calibration costs up to 0.16 % of f0 for each mV.
+     - minor
+     - None in the circuit, because no row of the specification covers supply rejection. The gain is
+       reported for the datasheet.
+     - ``supply`` bench, ``supply_gain_db``: the ac gain from vdd to vbp at 1 MHz while running, at
+       code 32, which is the calibrated code at tt only (no row)
+   * - 14
+     - A low-Vt transmission gate is about four times more resistive at ss, 1.62 V and -40 C, so the
+       leg switches need about 100 um, which puts roughly 1 pF on each X node and on vcm.
+     - minor
+     - The follower's phase margin is taken with the ladder's own switches at their drawn sizes
+       (nfet_01v8_lvt 100 um and pfet_01v8_lvt 40 um, L 0.35, in every leg towards X and towards
+       the dump bus).
+     - ``follower_pm`` row at every corner: each follower case of the ``follower_loop`` bench drives
+       its X node through a ``rake_ladder`` instance at codes 1, 32 and 63, so the on and off leg
+       switches and the ladder's wire loads sit on X inside the loop. The dump bus goes to an ideal
+       vcm through 10 ohm there, and the switches' load on the real vcm driver is carried by the
+       ``inductor`` bench.
    * - C1
      - The comparator keeps slicing vbp after calibration. Its 1.8 V square wave couples into the tank
        through 1 fF as about 0.23 mV at f0, which no linear row sees.

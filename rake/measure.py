@@ -147,3 +147,48 @@ def cycles_between(start, stop, first_edge, period):
         return math.floor((time - first_edge) / period + 1e-9) + 1 if time >= first_edge else 0
 
     return edges_up_to(stop) - edges_up_to(start)
+
+
+def fundamental_peak(time, values, freq, periods=4, points=256):
+    """Peak amplitude of the component at freq over the last whole periods."""
+    grid, record = _uniform(time, values, freq, periods, points)
+    return float(abs(_phasor(grid, record, freq)))
+
+
+def last_edge(moment, first_edge, period):
+    """Time of the last rising clock edge at or before moment."""
+    if not all(map(math.isfinite, (moment, first_edge, period))) or period <= 0:
+        raise MeasurementError("times must be finite and the period positive")
+    if moment < first_edge:
+        raise MeasurementError("the moment comes before the first clock edge")
+    return first_edge + math.floor((moment - first_edge) / period + 1e-9) * period
+
+
+def mean_over_periods(time, values, end, periods, period):
+    """Time average of values over the whole periods that end at end.
+
+    ngspice steps unevenly, so the samples are integrated over time rather than averaged.
+    """
+    time, values = _checked(np.asarray(time, float), np.asarray(values, float))
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time must not run backwards")
+    if int(periods) != periods or periods < 1 or not period > 0 or not math.isfinite(end):
+        raise MeasurementError("the window must be a whole number of periods, ending at a finite time")
+    start = end - periods * period
+    if start < time[0] or end > time[-1]:
+        raise MeasurementError(f"the record does not cover {start:g} to {end:g} s")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.trapezoid(v, t) / (end - start))
+
+
+def largest_difference(time, values, reference_time, reference, freq, periods=10, points=512):
+    """Largest |values - reference| over the last whole periods of two records that end together."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasurementError("the frequency must be finite and positive")
+    grid, a = _uniform(time, values, freq, periods, points)
+    reference_grid, b = _uniform(reference_time, reference, freq, periods, points)
+    if abs(grid[0] - reference_grid[0]) > 1e-6 / freq:
+        raise MeasurementError("the two records end at different times")
+    return float(np.max(np.abs(a - b)))

@@ -1,10 +1,12 @@
-"""Resonator bench: calibration from enable, then AC, noise and a 200 mV transient at the calibrated code.
+"""Resonator bench: calibration from enable, then AC, noise, a 200 mV transient and an overload at the calibrated code.
 
-Run by signoff as a command bench, once for each corner and mismatch sample. The decks include
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, work in $SIGNOFF_DIR, and the figures go to stdout.
+Run by signoff as a command bench, once for each corner and mismatch sample. The decks are
+benches/resonator_*.sp. This module fills in the corner's header and cells, the code and f0,
+runs the decks in $SIGNOFF_DIR and prints the figures to stdout.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,101 +18,32 @@ from .spicedata import read_complex, read_table
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_HZ = 1e6
 FIRST_EDGE = 0.5e-6
-ENABLE_AT = 1e-6
-CAL_STOP = 132e-6
-RANGE_CODE = 32
 BITS = ["c5", "c4", "c3", "c2", "c1", "c0"]
+PERIODS = 10
 
-CIRCUIT = """\
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/rake_core.spice"
-.include "{root}/spice/rake_analog.spice"
-
-vsupply vdd 0 {{vdd}}
-iref vdd ibias 10u
-xip vdd 0 en ibias vin clk cal c5 c4 c3 c2 c1 c0 r5 r4 r3 r2 r1 r0 vbp vlp vcm cmp ready rake_analog
-{range}
-"""
-
-CALIBRATION = """\
-rake-tune calibration from enable
-{circuit}
-* enable and clock with real edges and source resistance
-ven ens 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
-ren ens en 100
-vclk clks 0 pulse(0 {{vdd}} {first_edge} 2n 2n 498n 1u)
-rclk clks clk 50
-vvin vins 0 {{vdd/2}}
-rvin vins vin 500
-
-* calibration logic
-aadc [cmp ready en clk] [dcmp dready den dclk] adcbridge
-.model adcbridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-alogic [dcmp dready den dclk] [dsat ddone dc5 dc4 dc3 dc2 dc1 dc0 dcal] rakecal
-.model rakecal d_cosim simulation="ivlng" sim_args=["rake_cal"]
-adac [dsat ddone dc5 dc4 dc3 dc2 dc1 dc0 dcal] [sat done c5 c4 c3 c2 c1 c0 cal] dacbridge
-.model dacbridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=0.5n t_fall=0.5n)
-
-.save v(en) v(clk) v(done) v(sat) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(ready) v(vbp) v(vcm)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 5n {stop} 0 10n
-wrdata calibration.txt v(en) v(done) v(sat) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-.endc
-.end
-"""
-
-STATIC = """\
-{title}
-{circuit}
-* calibrated code, vin selected, clock idle
-.param {code_params}
-{code_sources}
-vcal cal 0 0
-ven en 0 {{vdd}}
-vclk clk 0 0
-{vin}
-"""
-
-SMALL_SIGNAL = STATIC + """\
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 400 300k 3meg
-wrdata ac.txt v(vbp)
-noise v(vbp) vvin dec 50 100k 10meg
-setplot noise1
-wrdata noise.txt onoise_spectrum
-{precal}
-ac dec 400 200k 5meg
-wrdata precal.txt v(vbp)
-.endc
-.end
-"""
-
-LARGE_SIGNAL = STATIC + """\
-.save v(vbp) v(vlp) v(vcm) v(xip.bp) v(xip.vc1) v(xip.vc1b)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2n {stop} 0 5n
-wrdata thd.txt v(vbp) v(vlp) v(vcm) v(xip.bp) v(xip.vc1) v(xip.vc1b)
-.endc
-.end
-"""
+# the logic votes on comparator samples that are two edges old, so the 16 votes of a step
+# are the samples from 17 to 2 edges before the edge that ends the step
+VOTES = 16
+VOTE_LAG = 2
 
 
-def _range_sources():
-    bits = [(RANGE_CODE >> (5 - index)) & 1 for index in range(6)]
-    return "\n".join(f"vr{5 - index} r{5 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
+def fill(text, paths, params):
+    """A deck with its path names replaced and the given .param values set."""
+    for name, path in paths.items():
+        if f"${name}" not in text:
+            raise measure.MeasurementError(f"the deck does not include ${name}")
+        text = text.replace(f"${name}", str(path))
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\b.*?\s){name}=\S+", re.I | re.M)
+        text, found = pattern.subn(lambda match: f"{match.group(1)}{name}={value}", text)
+        if found != 1:
+            raise measure.MeasurementError(f"the deck sets .param {name} {found} times, not once")
+    return text
 
 
-def _code_deck(template, code, **more):
-    params = " ".join(f"b{5 - index}={(code >> (5 - index)) & 1}" for index in range(6))
-    sources = "\n".join(f"v{bit} {bit} 0 {{b{5 - index}*vdd}}" for index, bit in enumerate(BITS))
-    return template.format(code_params=params, code_sources=sources, **more)
+def run(folder, paths, name, runs=1, **params):
+    text = (ROOT / "benches" / f"resonator_{name}.sp").read_text()
+    ngspice.run(folder, name, fill(text, paths, params), runs=runs)
 
 
 def _first_rise(time, values, level):
@@ -122,26 +55,26 @@ def _first_rise(time, values, level):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
-def calibrate(folder, circuit, vdd):
-    deck = CALIBRATION.format(circuit=circuit, enable=ENABLE_AT, enable_end=ENABLE_AT + 2e-9,
-                              first_edge=FIRST_EDGE, stop=CAL_STOP)
-    ngspice.run(folder, "calibration", deck)
-    table = read_table(folder / "calibration.txt", ["time", "v(en)", "v(done)", "v(sat)"] + [f"v({bit})" for bit in BITS])
+def calibrate(folder, paths, vdd):
+    period = 1 / CLOCK_HZ
+    run(folder, paths, "calibration", tfirst=f"{FIRST_EDGE:g}", tclk=f"{period:g}")
+    bits = [f"v({bit})" for bit in BITS]
+    table = read_table(folder / "calibration.txt", ["time", "v(en)", "v(done)", "v(sat)", "v(vbp)", "v(vcm)"] + bits)
     time = table["time"]
     enabled = _first_rise(time, table["v(en)"], vdd / 2)
     finished = _first_rise(time, table["v(done)"], vdd / 2)
-    code = measure.code_from_levels([table[f"v({bit})"][-1] for bit in BITS], vdd)
+    code = measure.code_from_levels([table[bit][-1] for bit in bits], vdd)
     saturated = measure.code_from_levels([table["v(sat)"][-1]], vdd)
-    cycles = measure.cycles_between(enabled, finished, FIRST_EDGE, 1 / CLOCK_HZ)
-    return code, cycles, saturated
+    cycles = measure.cycles_between(enabled, finished, FIRST_EDGE, period)
+
+    # dc error at the detector over the last step's votes
+    last_vote = measure.last_edge(finished, FIRST_EDGE, period) - VOTE_LAG * period
+    error = measure.mean_over_periods(time, table["v(vbp)"] - table["v(vcm)"], last_vote, VOTES, period)
+    return code, cycles, saturated, error
 
 
-def small_signal(folder, circuit, code):
-    vin = "vvin vins 0 dc {vdd/2} ac 1\nrvin vins vin 500"
-    precal = "\n".join(f"alterparam b{5 - index}={(32 >> (5 - index)) & 1}" for index in range(6)) + "\nreset"
-    deck = _code_deck(SMALL_SIGNAL, code, title="rake-tune small signal at the calibrated code",
-                      circuit=circuit, vin=vin, precal=precal)
-    ngspice.run(folder, "small_signal", deck, runs=3)
+def small_signal(folder, paths, code):
+    run(folder, paths, "ac", runs=3, code=code)
     ac = read_complex(folder / "ac.txt", ["v(vbp)"])
     f0, gain = measure.bandpass_f0(ac["frequency"], ac["v(vbp)"])
     noise = read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
@@ -151,20 +84,22 @@ def small_signal(folder, circuit, code):
     return f0, gain, rms, f0_before
 
 
-def large_signal(folder, circuit, code, f0):
-    periods = 10
-    stop = 30 / f0
-    vin = f"vvin vins 0 sin({{vdd/2}} 0.2 {f0:.6g})\nrvin vins vin 500"
-    deck = _code_deck(LARGE_SIGNAL, code, title="rake-tune 200 mV transient at f0", circuit=circuit, vin=vin, stop=f"{stop:.6g}")
-    ngspice.run(folder, "large_signal", deck)
+def large_signal(folder, paths, code, f0):
+    run(folder, paths, "large", code=code, fin=f"{f0:.6g}")
     nodes = ["v(vbp)", "v(vlp)", "v(xip.bp)", "v(xip.vc1)", "v(xip.vc1b)"]
     table = read_table(folder / "thd.txt", ["time", "v(vcm)"] + nodes)
     time = table["time"]
-    window = time >= time[-1] - periods / f0
-    thd = measure.thd_db(time, table["v(vbp)"], f0, periods=periods)
+    window = time >= time[-1] - PERIODS / f0
+    thd = measure.thd_db(time, table["v(vbp)"], f0, periods=PERIODS)
     reference = float(np.mean(table["v(vcm)"][window]))
     worst, swing = measure.largest_swing({node: table[node][window] for node in nodes}, reference)
-    return thd, swing, worst
+    return thd, swing, worst, table
+
+
+def overload(folder, paths, code, f0, plain):
+    run(folder, paths, "overload", code=code, fin=f"{f0:.6g}")
+    table = read_table(folder / "overload.txt", ["time", "v(vbp)"])
+    return measure.largest_difference(table["time"], table["v(vbp)"], plain["time"], plain["v(vbp)"], f0, periods=PERIODS)
 
 
 def main():
@@ -177,11 +112,11 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
 
-    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=ROOT, range=_range_sources())
-    code, cycles, saturated = calibrate(folder, circuit, vdd)
-    f0, gain, rms, f0_before = small_signal(folder, circuit, code)
-    thd, swing, worst = large_signal(folder, circuit, code, f0)
+    paths = {"SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    code, cycles, saturated, dc_error = calibrate(folder, paths, vdd)
+    f0, gain, rms, f0_before = small_signal(folder, paths, code)
+    thd, swing, worst, plain = large_signal(folder, paths, code, f0)
+    recovery = overload(folder, paths, code, f0, plain)
 
     print(f"code = {code}")
     print(f"sat = {saturated}")
@@ -193,6 +128,8 @@ def main():
     print(f"noise_uv = {rms * 1e6:.3f}")
     print(f"thd_db = {thd:.3f}")
     print(f"swing_mv = {swing * 1e3:.2f}")
+    print(f"dc_error_mv = {dc_error * 1e3:.3f}")
+    print(f"overload_recovery_mv = {recovery * 1e3:.4f}")
     print(f"swing node: {worst}", file=sys.stderr)
 
 

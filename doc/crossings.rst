@@ -1,0 +1,160 @@
+Crossings of the ranges
+=======================
+
+The locked corners pair slow transistors with high res_high_po and cap_mim_m3_1 values and fast
+transistors with low ones, each at the supply and temperature that go with it. The specification's
+ranges allow the other pairings as well. Each block's shortest bench is therefore run once at four
+crossings, outside CI, and the result is kept here. No circuit is changed for these runs, so a miss
+below stands until its block is mended and the case is kept as a row.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - res_high_po and cap_mim_m3_1
+   * - cross_ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - typical
+   * - cross_ff_hot
+     - ff
+     - 1.62 V
+     - 125 C
+     - typical
+   * - cross_ss_rc_low
+     - ss
+     - 1.8 V
+     - 27 C
+     - low
+   * - cross_ff_rc_high
+     - ff
+     - 1.8 V
+     - 27 C
+     - high
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Rows judged
+   * - rake_follower with rake_ladder
+     - ``follower_loop``
+     - ``follower_pm``
+   * - rake_buffer and rake_vcm
+     - ``buffer_loop``
+     - ``buffer_pm``, ``buffer_range``
+   * - rake_comparator
+     - ``comparator``
+     - ``comparator_delay``
+   * - rake_bias and rake_tank
+     - ``startup``
+     - ``startup``
+   * - the assembled gyrator
+     - ``inductor``
+     - ``inductor_phase``, ``inductor_phase_slow``
+
+``make crossings`` runs ``signoff sim`` on benches/crossings.toml, which includes the project's
+sign-off configuration and adds the four corners. The crossings take the place of each row's own
+corners, so every row keeps its limit. The configuration is kept out of signoff/ because CI runs
+every configuration there. Results are written to build/crossings, whose spec/table.md holds the
+judged rows. The target exits with an error while any row is missed.
+
+The window of net lead narrows as Q rises, and Q after calibration is set by R·C. With R and C both
+high, cross_ff_rc_high has a Q of about 5.5, like the slow corners, so it is held to the slow window
+(``inductor_phase_slow``). The other three crossings are held to ``inductor_phase``.
+
+Results
+-------
+
+The run was made on commit 9c05790, with the circuit and these five benches as committed. The
+figures are from the schematics, at the nominal draw with no mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Row
+     - Limit
+     - cross_ss_cold
+     - cross_ff_hot
+     - cross_ss_rc_low
+     - cross_ff_rc_high
+   * - ``follower_pm`` (deg)
+     - at least 55
+     - 53.9, missed
+     - 62.2
+     - 45.0, missed
+     - 49.3, missed
+   * - ``buffer_pm`` (deg)
+     - at least 45
+     - 38.7, missed
+     - 51.6
+     - 36.7, missed
+     - 39.3, missed
+   * - ``buffer_range``
+     - at least 0.99
+     - 0.9916
+     - 0.9746, missed
+     - 0.9904
+     - 0.9931
+   * - ``comparator_delay`` (ns)
+     - at most 5
+     - 6.18, missed
+     - 6.78, missed
+     - 6.08, missed
+     - 5.30, missed
+   * - ``startup`` (us)
+     - at most 6
+     - 4.10
+     - 4.10
+     - 2.98
+     - 3.91
+   * - net lead (deg), codes 17, 32, 58
+     - -0.8 to 2.7; -0.6 to 2.0 at cross_ff_rc_high
+     - -0.04, 0.42, -0.96, missed
+     - 0.29, 0.61, -1.21, missed
+     - -0.44, -0.12, -0.97, missed
+     - 3.99, 4.19, 3.34, missed
+
+Failures
+--------
+
+Follower phase margin
+   Both followers fall below 55 deg at code 63 with slow transistors (53.9 deg at cross_ss_cold and
+   45.0 deg at cross_ss_rc_low), and at code 1 with fast transistors and high passives (49.3 deg at
+   cross_ff_rc_high).
+
+Buffer and vcm driver phase margin
+   The worst loop is rake_vcm in each miss: 38.7 deg with 52 pF at cross_ss_cold, 36.7 deg with
+   52 pF at cross_ss_rc_low and 39.3 deg with 2 pF at cross_ff_rc_high. rake_buffer with its 10 pF
+   pin load also misses at cross_ss_rc_low (43.9 deg).
+
+Buffer range
+   The incremental gain of rake_buffer falls to 0.9746 at cross_ff_hot. The row is specified at
+   1.62 V and -40 C, and this crossing keeps the supply but runs at 125 C.
+
+Comparator delay
+   Every crossing misses 5 ns. The falling delay is 6.18 ns at cross_ss_cold and 6.08 ns at
+   cross_ss_rc_low, and the rising delay is 6.78 ns at cross_ff_hot and 5.30 ns at cross_ff_rc_high.
+
+Net lead of the gyrator
+   Code 58 lags beyond -0.8 deg at the three crossings held to the typical window (down to
+   -1.21 deg at cross_ff_hot). Fast transistors with high passives lead by 3.3 to 4.2 deg at every
+   code, above both windows.
+
+Not run
+-------
+
+The calibration bench (``resonator``), the ``supply`` bench, the large-signal inductor bench and the
+mismatch samples were not run at the crossings.

@@ -1,0 +1,126 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rake import measure
+from rake.measure import MeasurementError
+from rake.resonator import fill
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+PATHS = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "ROOT": "/project"}
+
+
+def uneven_time(stop, step=1e-9):
+    """A time axis that steps finely and coarsely in turn, as ngspice does around edges."""
+    steps = np.tile([step / 10] * 10 + [4 * step] * 5, int(stop / (21 * step)) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+# dc error over whole clock periods
+
+@pytest.mark.parametrize("offset", [-2.5e-3, 4e-3])
+def test_mean_over_periods_keeps_the_offset_and_drops_the_sine(offset):
+    time = uneven_time(30e-6)
+    values = 0.9 + offset + 0.3 * np.sin(2 * np.pi * 1e6 * time + 0.7)
+    mean = measure.mean_over_periods(time, values - 0.9, 27.5e-6, 16, 1e-6)
+    assert mean == pytest.approx(offset, abs=2e-6)
+
+
+def test_mean_over_periods_weights_by_time_not_by_sample():
+    period = np.concatenate((np.linspace(0, 0.5e-6, 2000, endpoint=False), np.linspace(0.5e-6, 1e-6, 200, endpoint=False)))
+    time = np.concatenate([period + k * 1e-6 for k in range(4)] + [[4e-6]])
+    values = 3e-3 + np.sin(2 * np.pi * 1e6 * time)
+    assert np.mean(values) > 0.3
+    assert measure.mean_over_periods(time, values, 4e-6, 4, 1e-6) == pytest.approx(3e-3, abs=1e-4)
+
+
+def test_mean_over_periods_needs_whole_periods_inside_the_record():
+    time = uneven_time(10e-6)
+    values = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(MeasurementError):
+        measure.mean_over_periods(time, values, 9e-6, 2.5, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.mean_over_periods(time, values, 9e-6, 16, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.mean_over_periods(time, values, 12e-6, 4, 1e-6)
+
+
+def test_mean_over_periods_rejects_nan_and_unequal_lengths():
+    time = uneven_time(10e-6)
+    values = np.sin(2 * np.pi * 1e6 * time)
+    values[len(values) // 2] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.mean_over_periods(time, values, 9e-6, 4, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.mean_over_periods(time, np.zeros(len(time) - 1), 9e-6, 4, 1e-6)
+
+
+def test_last_edge_before_done():
+    assert measure.last_edge(125.5023e-6, 0.5e-6, 1e-6) == pytest.approx(125.5e-6, abs=1e-12)
+    assert measure.last_edge(125.5e-6, 0.5e-6, 1e-6) == pytest.approx(125.5e-6, abs=1e-12)
+    assert measure.last_edge(125.4999e-6, 0.5e-6, 1e-6) == pytest.approx(124.5e-6, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        measure.last_edge(0.2e-6, 0.5e-6, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.last_edge(3e-6, 0.5e-6, 0)
+
+
+# recovery after an overload
+
+def test_largest_difference_in_either_order():
+    plain_time = np.linspace(0, 30e-6, 15001)
+    overload_time = uneven_time(30e-6)
+    overload_time[-1] = 30e-6
+    plain = 0.9 + 0.16 * np.sin(2 * np.pi * 1e6 * plain_time)
+    latched = 0.9 + 0.16 * np.sin(2 * np.pi * 1e6 * overload_time) + 0.05 * np.sin(2 * np.pi * 3e6 * overload_time)
+    there = measure.largest_difference(overload_time, latched, plain_time, plain, 1e6)
+    back = measure.largest_difference(plain_time, plain, overload_time, latched, 1e6)
+    assert there == pytest.approx(0.05, rel=1e-3)
+    assert back == pytest.approx(there, rel=1e-9)
+
+
+def test_largest_difference_of_a_recovered_and_a_halved_output():
+    time = np.linspace(0, 30e-6, 15001)
+    full = 0.2 * np.sin(2 * np.pi * 1e6 * time)
+    assert measure.largest_difference(time, full, time, full, 1e6) == pytest.approx(0.0, abs=1e-12)
+    assert measure.largest_difference(time, full / 2, time, full, 1e6) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_largest_difference_needs_records_that_end_together():
+    time = np.linspace(0, 30e-6, 15001)
+    wave = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(MeasurementError):
+        measure.largest_difference(time[:-100], wave[:-100], time, wave, 1e6)
+    with pytest.raises(MeasurementError):
+        measure.largest_difference(time[:2000], wave[:2000], time[:2000], wave[:2000], 1e6)
+    broken = wave.copy()
+    broken[-5] = np.inf
+    with pytest.raises(MeasurementError):
+        measure.largest_difference(time, broken, time, wave, 1e6)
+    with pytest.raises(MeasurementError):
+        measure.largest_difference(time, wave, time, wave, 0)
+
+
+# decks of the resonator bench
+
+@pytest.mark.parametrize("name", ["calibration", "ac", "large", "overload"])
+def test_every_deck_fills_in(name):
+    text = (ROOT / "benches" / f"resonator_{name}.sp").read_text()
+    params = {} if name == "calibration" else {"code": 45}
+    filled = fill(text, PATHS, params)
+    assert "$SIGNOFF" not in filled and "$ROOT" not in filled
+    assert '.include "/run/header.spice"' in filled
+    if params:
+        assert ".param code=45 range_code=32" in filled
+
+
+def test_a_deck_without_the_parameter_fails():
+    text = (CASES / "deck_without_code.sp").read_text()
+    with pytest.raises(MeasurementError):
+        fill(text, PATHS, {"code": 45})
+    with pytest.raises(MeasurementError):
+        fill(text.replace("$SIGNOFF_NETLIST", "cells.spice"), PATHS, {})

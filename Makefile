@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists logic test resonator clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -31,3 +31,27 @@ test: all
 
 resonator: all
 	signoff sim signoff/rake_tune.toml resonator --corner tt --samples 0
+
+# outside CI: each block's shortest bench once at the crossings of the ranges
+CROSSINGS := cross_ss_cold,cross_ff_hot,cross_ss_rc_low,cross_ff_rc_high
+CROSSING_BENCHES := follower_loop buffer_loop comparator startup inductor
+
+.PHONY: crossings
+
+crossings: netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings
+
+# rake_core drawn by Magic from the follower and ladder netlists
+LAYOUT := $(BUILD)/layout
+
+.PHONY: layout
+
+layout: $(LAYOUT)/rake_core.gds
+
+$(LAYOUT)/rake_core_units.tcl $(LAYOUT)/rake_core.spice &: layout/rake_core_plan.py spice/rake_core.spice $(BUILD)/xschem/rake_follower.spice $(BUILD)/xschem/rake_ladder.spice
+	python3 layout/rake_core_plan.py $(BUILD)/xschem spice/rake_core.spice $(LAYOUT)
+
+$(LAYOUT)/rake_core.gds: layout/rake_core.tcl $(LAYOUT)/rake_core_units.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/rake_core.tcl
+	@test -s $@

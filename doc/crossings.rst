@@ -77,7 +77,7 @@ high, cross_ff_rc_high has a Q of about 5.5, like the slow corners, so it is hel
 Results
 -------
 
-The run was made on commit 9c05790, with the circuit and these five benches as committed. The
+The run was made on commit f8b252b, with the circuit and these five benches as committed. The
 figures are from the schematics, at the nominal draw with no mismatch samples.
 
 .. list-table::
@@ -92,16 +92,16 @@ figures are from the schematics, at the nominal draw with no mismatch samples.
      - cross_ff_rc_high
    * - ``follower_pm`` (deg)
      - at least 55
-     - 53.9, missed
-     - 62.2
-     - 45.0, missed
+     - 59.7
+     - 63.1
      - 49.3, missed
+     - 50.1, missed
    * - ``buffer_pm`` (deg)
      - at least 45
      - 38.7, missed
-     - 51.6
-     - 36.7, missed
-     - 39.3, missed
+     - 51.7
+     - 36.6, missed
+     - 39.4, missed
    * - ``buffer_range``
      - at least 0.99
      - 0.9916
@@ -110,48 +110,48 @@ figures are from the schematics, at the nominal draw with no mismatch samples.
      - 0.9931
    * - ``comparator_delay`` (ns)
      - at most 5
-     - 6.18, missed
-     - 6.78, missed
-     - 6.08, missed
-     - 5.30, missed
+     - 6.02, missed
+     - 6.61, missed
+     - 5.92, missed
+     - 5.31, missed
    * - ``startup`` (us)
      - at most 6
-     - 4.10
-     - 4.10
-     - 2.98
-     - 3.91
+     - 5.39
+     - 4.51
+     - 3.82
+     - 4.93
    * - net lead (deg), codes 17, 32, 58
      - -0.8 to 2.7; -0.6 to 2.0 at cross_ff_rc_high
-     - -0.04, 0.42, -0.96, missed
-     - 0.29, 0.61, -1.21, missed
-     - -0.44, -0.12, -0.97, missed
-     - 3.99, 4.19, 3.34, missed
+     - -0.48, -0.07, -1.22, missed
+     - 0.35, 0.65, -1.03, missed
+     - -0.78, -0.48, -1.22, missed
+     - 3.80, 3.99, 3.20, missed
 
 Failures
 --------
 
 Follower phase margin
-   Both followers fall below 55 deg at code 63 with slow transistors (53.9 deg at cross_ss_cold and
-   45.0 deg at cross_ss_rc_low), and at code 1 with fast transistors and high passives (49.3 deg at
-   cross_ff_rc_high).
+   Both followers fall below 55 deg at code 63 with slow transistors and low passives (49.3 deg at
+   cross_ss_rc_low), and at code 1 with fast transistors and high passives (50.1 deg at
+   cross_ff_rc_high). The slow and cold crossing, which missed before the follower's compensation
+   was reworked, now reads 59.7 deg.
 
 Buffer and vcm driver phase margin
-   The worst loop is rake_vcm in each miss: 38.7 deg with 52 pF at cross_ss_cold, 36.7 deg with
-   52 pF at cross_ss_rc_low and 39.3 deg with 2 pF at cross_ff_rc_high. rake_buffer with its 10 pF
-   pin load also misses at cross_ss_rc_low (43.9 deg).
+   The worst loop is rake_vcm in each miss, with 52 pF at cross_ss_cold and cross_ss_rc_low and with
+   2 pF at cross_ff_rc_high.
 
 Buffer range
    The incremental gain of rake_buffer falls to 0.9746 at cross_ff_hot. The row is specified at
    1.62 V and -40 C, and this crossing keeps the supply but runs at 125 C.
 
 Comparator delay
-   Every crossing misses 5 ns. The falling delay is 6.18 ns at cross_ss_cold and 6.08 ns at
-   cross_ss_rc_low, and the rising delay is 6.78 ns at cross_ff_hot and 5.30 ns at cross_ff_rc_high.
+   Every crossing misses 5 ns, as the slow locked corners do.
 
 Net lead of the gyrator
-   Code 58 lags beyond -0.8 deg at the three crossings held to the typical window (down to
-   -1.21 deg at cross_ff_hot). Fast transistors with high passives lead by 3.3 to 4.2 deg at every
-   code, above both windows.
+   The lead resistor tracks R and C while the blocks' lag tracks the transistors, so the crossings
+   that pair them the other way round leave the window: code 58 lags beyond -0.8 deg at the three
+   crossings with typical or low passives (down to -1.22 deg), and fast transistors with high
+   passives lead by 3.2 to 4.0 deg at every code.
 
 Not run
 -------

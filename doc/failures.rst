@@ -16,10 +16,61 @@ Gyrator lag
    with the code at the slow corners, which is still open.
 
 Large-signal runaway at the slow corners
-   With 200 mV at f0, the resonator at ss_hot and ss_cold grows into a rail-to-rail oscillation within
-   10 us, and calibration there ends at code 48. At 1.62 V the C1 node swings past 0.5 V from vcm in
-   the first microseconds, the buffers and followers clip, and the net lag of the gyrator (up to 3.6
-   deg at code 58, inductor bench) turns into a negative resistance. Not fixed yet.
+   With 200 mV at f0, the resonator at ss_hot and ss_cold grew into a rail-to-rail relaxation
+   oscillation within 10 us, and calibration there ended at code 48. F2's X node was the first to
+   leave virtual ground, at about 26 uA of signal: the folded cascode's output branch carried only
+   7 uA into 6.3 pF of compensation, so the output gates slewed, and the class-AB floating source,
+   sized for 5 uA, took the rest of that branch and cut the output quiescent current to 1.5 uA at
+   ss_cold. Fix: the floating source is sized to the branch current, the second-stage tail is 20 uA
+   so the branch carries 12 uA, and the compensation is smaller and faster (below). In the 200 mV
+   run the F2 X node then stays within 20 mV of vcm at ss_hot, and the resonator bench calibrates to
+   code 56 at ss_hot and 50 at ss_cold.
+
+THD at ss_hot
+   THD stays at -31 dB at ss_hot against -40. The distortion is second order and comes from F2's X
+   node, which carries about 10 mV of 2 MHz, because the class-AB output needs a strongly
+   non-linear gate drive for 26 uA peaks at 5 uA of quiescent current and the loop has too little
+   gain at 2 MHz and 125 C to hide it. Three attempts were recorded, each with the 200 mV transient
+   at code 56 and ss_hot: the follower as built gives -31.4 dB (resonator bench); output devices and
+   copies 1.5 times wider with the compensation slowed back to 56 deg at ff_cold give -35.5 dB; the
+   same output stage with the faster compensation gives -40.4 dB but only 45.7 deg of margin at
+   ff_cold. The wider output stage also costs 27 uA, which the supply row does not leave. Open.
+
+Overload
+   With 400 mV peak at f0 for 10 periods, the resonator at tt, ss_hot and ss_cold goes rail to rail
+   within three periods and stays in a relaxation oscillation when the input returns to 200 mV. F2
+   loses its X node near 43 uA, where the C1 node passes about 430 mV, and the saturated gyrator
+   then sustains the oscillation. ff_cold recovers. Open.
+
+Large-signal lead
+   The gyrator's net lead grows with amplitude, because the class-AB output's mean transconductance
+   rises with the signal and the follower's inductive X impedance falls. At 200 mV on the tank it
+   reads 2.8 deg at tt (code 32) and 3.0 to 3.9 deg at ss_cold, against 1.1 to 1.8 deg and 0.3 to
+   1.6 deg in small signal. Open.
+
+Detector DC error
+   vbp - vcm during the last calibration step spreads with a sigma of 11.9 mV over six tt samples.
+   Most of it is F1's zn offset current (sigma 1.05 uA in the follower_loop bench) times the ladder's
+   beta1 R1, because zn passes through a copy and a second mirror in each half. Open.
+
+Supply current over the limit
+   The faster follower and the doubled preamplifier current put the calibrating supply at 838 uA.
+   Fix: every block now gets 5 uA from the bias block in place of 10 uA, into a diode of half the
+   size, which saves about 30 uA. The first try used pfet mirror outputs of half the reference's
+   width, and the narrow-width effect made them 8 % strong (5.32 uA), which raised every block's
+   current with it. Fix: the reference and its cascode are two units of the output devices.
+
+vlp buffer at half bias
+   Biasing the vlp buffer at half current to save 35 uA made vlp settle last at start-up, 7.0 us at
+   ss_hot and 7.8 us at ss_cold. Fix: the buffer was put back at full current and the bias savings
+   above pay for it.
+
+Ready during a supply ramp
+   With en tied high and vdd ramping, ready followed vdd up from 1.5 us because the RC node that
+   delays it started at ground, so the tank precharge let go before the bias was up and vc1 was
+   124 mV from vcm when ready finally settled. Start-up after the ramp took 6.4 us at ss_cold. Fix:
+   the delay capacitor returns to vdd, so ready stays low while vdd rises; start-up after the ramp
+   is 6.0 us there.
 
 vcm in power-down
    vcm started at 1.66 V after a long power-down and took 18 us to settle, because the divider was
@@ -73,6 +124,28 @@ Simulator settings
    Scratch runs gave 50 deg of margin where the sign-off run gave 61.8 deg on the same netlist,
    because the sign-off start-up file sets ngbehavior=hsa. Fix: scratch runs use the same start-up
    file.
+
+Output current against the cascode branch
+   The class-AB floating source was sized for 2.5 uA on each side, but the folded cascode's output
+   branch carries the difference of the fold and tail currents (7 uA at tt, 8 uA at ss_cold), so the
+   excess raised the floating nfet's gate-source voltage and cut the output quiescent current to
+   3.9 uA at tt and 1.5 uA at ss_cold. Fix: floating devices sized to the branch current.
+
+Second-stage tail at ss_cold
+   The second-stage tail sat at 0.10 V against 0.12 V of saturation at ss_cold, because the
+   preamplifier's pfet loads set the stage's input at only 0.72 V. Fix: wider loads and a 20 uA
+   tail.
+
+Input noise at high codes
+   At ss_hot and code 56 the follower's input pair set 83 uV of each follower's share of V_BP noise,
+   because its voltage noise at X drives the ladder's output resistance, which is only 3.6 kohm at
+   those codes, and the resonator bench read 228 uV. Fix: the preamplifier at twice the current and
+   its input pair twice as wide; 182 uV at ss_hot and code 56. Codes with a lower output resistance
+   read up to 208 uV (code 57, the previous netlist).
+
+zn mirror flicker noise
+   The zn mirror (nfet_01v8, W 4.8, L 1.2) gave 80 uV of V_BP noise at ff_cold and code 18, mostly
+   flicker. Fix: four times the area at the same ratio.
 
 Buffer and vcm driver
 ---------------------

@@ -12,7 +12,7 @@ rake-tune is a self-calibrating second-order bandpass and lowpass resonator for 
                                        vss                                          │
                                                                       B3 ──► vlp ◄──┘
    vbp ─► comparator (vs vcm) ─► kit inverter ─► cmp ─► rake_cal (SAR over β1, 16 votes a bit) ─► code
-   ibias ─► rake_bias ─► every block's 10 uA, vcm divider ─► vcm driver ─► vcm, ready
+   ibias ─► rake_bias ─► every block's 5 uA, vcm divider ─► vcm driver ─► vcm, ready
 ```
 
 During calibration the input switch takes an attenuated copy of the clock (200 mV peak fundamental). At f0 the bandpass output is in phase with the clock's fundamental, so the comparator's sample at each rising clock edge tells whether f0 lies above or below the clock. A six-step successive approximation over the β1 code, with a 16-vote majority per step, sets f0 within 124 cycles of enable and ready. The input then returns to vin, the clock is gated off, the comparator is powered down and the code is frozen until the next enable.
@@ -74,14 +74,15 @@ At tt the calibrated code is 32 and f0 is 993.2 kHz (the same run's resonator be
 | xschem/ | leaf cells: rake_follower, rake_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_bias |
 | spice/ | rake_core (one follower with its ladder) and rake_analog (every analog block) |
 | rtl/ | rake_cal, the calibration logic, and the one-vector wrapper that ngspice's d_cosim loads |
-| benches/ | ngspice decks: follower_loop, buffer_loop, comparator, inductor, startup, supply |
-| rake/ | measurement code (f0, phase, THD, noise, settling, code read-back) and the resonator bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review findings and design failures |
+| layout/ | the Magic script that draws rake_core from the netlists, its placement plan and the layout picture's generator |
+| benches/ | ngspice decks: follower_loop, buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, and the resonator's calibration, ac, large-signal and overload decks; crossings.toml for the crossing corners |
+| rake/ | measurement code (f0, phase, THD, noise, settling, code read-back, gyrator lead) and the resonator bench |
+| signoff/ | the sign-off configurations (rake_tune of kind models, rake_core of kind analog), the locked limits and the pending list |
+| doc/ | design review findings, design failures, the crossings run and the layout picture |
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with d_cosim and Icarus Verilog's libvvp), xschem, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with d_cosim and Icarus Verilog's libvvp), xschem, Icarus Verilog, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Calibrate the whole circuit at the typical corner and print the code, f0 and lock cycles:
 
@@ -92,3 +93,7 @@ Build everything from source and pass the tests:
     python3 -m pip install -r requirements.txt && make test
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test`, then `signoff run` on each configuration in signoff/ and prints signoff/pending.
+
+Run each block's shortest bench at the crossings of the specification's ranges (outside CI; doc/crossings.rst keeps the last run):
+
+    make crossings

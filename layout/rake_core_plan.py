@@ -71,9 +71,9 @@ def number(text, name):
         raise PlanError(f"{name}: parameter {text!r} is not a number") from None
 
 
-def read_subckt(path, cell):
-    """Ports, device cards and kept card text of one subcircuit."""
-    ports, devices, kept, inside = None, [], [], False
+def subckt_body(path, cell):
+    """Ports and non-comment cards of one subcircuit. xschem writes a top cell's .subckt and .ends as comments."""
+    ports, body, inside = None, [], False
     for card in cards(path):
         header = re.match(r"^\**\.subckt\s+(\S+)\s*(.*)$", card, re.I)
         if header and header[1] == cell:
@@ -81,35 +81,32 @@ def read_subckt(path, cell):
             continue
         if inside and re.match(r"^\**\.ends\b", card, re.I):
             break
-        if not inside or not card or card[0] in "*.":
-            continue
+        if inside and card and card[0] != "*":
+            body.append(card)
+    if ports is None:
+        raise PlanError(f"{path}: no subcircuit {cell}")
+    return ports, body
+
+
+def read_subckt(path, cell):
+    """Ports, device cards and kept card text of one subcircuit."""
+    ports, body = subckt_body(path, cell)
+    devices, kept = [], []
+    for card in body:
         name = card.split()[0]
-        if name.lower().startswith("cw"):
+        if card[0] == "." or name.lower().startswith("cw"):
             continue
         if name[0] not in "Xx":
             raise PlanError(f"{path}: {name} is not a kit device and cannot be drawn")
         kept.append(card)
         positional, params = split_card(card)
         devices.append({"name": name, "nets": positional[1:-1], "model": positional[-1], "params": params})
-    if ports is None:
-        raise PlanError(f"{path}: no subcircuit {cell}")
     return ports, devices, kept
 
 
 def read_top(path):
-    ports, instances, inside = None, [], False
-    for card in cards(path):
-        header = re.match(r"^\.subckt\s+(\S+)\s*(.*)$", card, re.I)
-        if header and header[1] == TOP:
-            ports, inside = header[2].split(), True
-            continue
-        if inside and re.match(r"^\.ends\b", card, re.I):
-            break
-        if inside and card and card[0] not in "*":
-            words = card.split()
-            instances.append({"name": words[0], "nets": words[1:-1], "cell": words[-1]})
-    if ports is None:
-        raise PlanError(f"{path}: no subcircuit {TOP}")
+    ports, body = subckt_body(path, TOP)
+    instances = [{"name": words[0], "nets": words[1:-1], "cell": words[-1]} for words in map(str.split, body)]
     return ports, instances
 
 

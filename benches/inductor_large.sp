@@ -92,7 +92,7 @@ alterparam b2=0
 alterparam b1=1
 alterparam b0=0
 reset
-ac lin 2 0.999meg 1meg
+ac lin 3 0.998meg 1meg
 let ratio = mag(v(vc1))/mag(v(bp))
 wrdata ratio58.txt ratio
 ac lin 1 1meg 1meg

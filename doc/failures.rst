@@ -24,7 +24,9 @@ Large-signal runaway at the slow corners
    ss_cold. Fix: the floating source is sized to the branch current, the second-stage tail is 20 uA
    so the branch carries 12 uA, and the compensation is smaller and faster (below). In the 200 mV
    run the F2 X node then stays within 20 mV of vcm at ss_hot, and the resonator bench calibrates to
-   code 56 at ss_hot and 50 at ss_cold.
+   code 56 at ss_hot and 50 at ss_cold. One of six ss_hot mismatch samples (the resonator bench with
+   six samples at ss_hot) still grows into the oscillation in the 200 mV run, with 812 mV of swing,
+   though its calibration ends within 2.3 % of the clock. Open for that sample.
 
 THD at ss_hot
    THD stays at -31 dB at ss_hot against -40. The distortion is second order and comes from F2's X
@@ -45,8 +47,8 @@ Overload
 Large-signal lead
    The gyrator's net lead grows with amplitude, because the class-AB output's mean transconductance
    rises with the signal and the follower's inductive X impedance falls. At 200 mV on the tank it
-   reads 2.8 deg at tt (code 32) and 3.0 to 3.9 deg at ss_cold, against 1.1 to 1.8 deg and 0.3 to
-   1.6 deg in small signal. Open.
+   reads 2.7 deg at tt (code 32) and 2.9 to 3.8 deg at ss_cold, against 1.0 to 1.7 deg and 0.2 to
+   1.5 deg in small signal (inductor bench, the same codes). Open.
 
 Detector DC error
    vbp - vcm during the last calibration step spreads with a sigma of 11.9 mV over six tt samples.

@@ -19,37 +19,47 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), simulated in ngspice by `signoff run signoff/rake_tune.toml` on commit c9908ef (the table is that run's spec/table.md); the clean-clone run of `.ci/run` on commit 6c4ae0a gave the same table. The whole circuit calibrates at the typical corner; the slow corners are still open and their rows stand in signoff/pending.
+The figures below come from the schematics, simulated in ngspice by the clean-clone run of `.ci/run` on commit 67f11f1 (the table is that run's spec/table.md for signoff/rake_tune.toml). The three rows of the large-signal gyrator lead come from `signoff sim signoff/rake_tune.toml inductor_large` at the four corners on the next commit, because the deck of 67f11f1 wrote its code-58 range check with a single AC point and the post script refused it. The whole circuit calibrates at every corner, with no runaway at 200 mV. THD at ss_hot, the overload case, the large-signal lead and the detector's DC error over mismatch are still open and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | -6.5417 | % | ss_hot | -6.5417 | 3.9493 | missed on the schematic |
-| f0 after calibration, typical corner alone | at least -4, at most 4 | -0.6783 | % | tt | -0.6783 | -0.6783 | met on the schematic |
-| f0 after calibration, over mismatch | at least -4, at most 4 | -3.1667 | % | tt sample 5 | -3.1667 | 2.4199 | met on the schematic |
-| clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 125 | 125 | met on the schematic |
-| f0 at code 32 before calibration, from 1 MHz | no limit | -0.6785 | % | tt | -25.996 | 34.148 | measured on the schematic (stretch) |
-| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 214.76 | uV rms | ss_hot | 150.48 | 214.76 | missed on the schematic |
-| V_BP noise, stretch goal | at most 100 | 214.76 | uV rms | ss_hot | 150.48 | 214.76 | missed on the schematic (stretch) |
-| THD at V_BP, 200 mV peak input at f0 | at most -40 | -0.981 | dB | ss_hot | -46.694 | -0.981 | missed on the schematic |
-| THD at V_BP, stretch goal | at most -50 | -0.981 | dB | ss_hot | -46.694 | -0.981 | missed on the schematic (stretch) |
-| V_BP gain at f0 | at least -1.5, at most 0.5 | 1.6626 | dB | ss_cold | -1.2127 | 1.6626 | missed on the schematic |
-| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 815.49 | mV | ss_cold | 178.79 | 815.49 | missed on the schematic |
-| phase margin of each follower loop, worst over both followers and codes | at least 55 | 55.724 | deg | ss_cold | 55.724 | 82.937 | met on the schematic |
-| phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 45.304 | deg | ss_cold | 45.304 | 74.514 | met on the schematic |
-| time from enable until every bias current and DC level has settled | at most 6 | 6.164 | us | ss_hot | 1.845 | 6.164 | missed on the schematic |
-| supply current at typical, 1.8 V and 27 C | at most 800 | 794.42 | uA | tt | 659.35 | 794.42 | met on the schematic |
+| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | 1.6562 | % | ss_cold | -0.8541 | 1.6562 | met on the schematic |
+| f0 after calibration, typical corner alone | at least -4, at most 4 | 0.3879 | % | tt | 0.3879 | 0.3879 | met on the schematic |
+| f0 after calibration, over mismatch | at least -4, at most 4 | 2.8552 | % | tt sample 3 | -2.06 | 2.8552 | met on the schematic |
+| clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 124 | 125 | met on the schematic |
+| f0 at code 32 before calibration, from 1 MHz | no limit | -1.6671 | % | tt | -26.934 | 33.119 | measured on the schematic (stretch) |
+| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 182.11 | uV rms | ss_hot | 120.87 | 182.11 | met on the schematic |
+| V_BP noise, stretch goal | at most 100 | 182.11 | uV rms | ss_hot | 120.87 | 182.11 | missed on the schematic (stretch) |
+| THD at V_BP, 200 mV peak input at f0 | at most -40 | -31.436 | dB | ss_hot | -47.548 | -31.436 | missed on the schematic |
+| THD at V_BP, stretch goal | at most -50 | -31.436 | dB | ss_hot | -47.548 | -31.436 | missed on the schematic (stretch) |
+| V_BP gain at f0 | at least -1.5, at most 0.5 | -0.9515 | dB | tt | -0.9515 | -0.3453 | met on the schematic |
+| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 305.77 | mV | ss_hot | 182.71 | 305.77 | met on the schematic |
+| phase margin of each follower loop, worst over both followers and codes | at least 55 | 57.883 | deg | ff_cold | 57.883 | 78.154 | met on the schematic |
+| phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 45.294 | deg | ss_cold | 45.294 | 74.488 | met on the schematic |
+| time from enable until every bias current and DC level has settled | at most 6 | 5.971 | us | ss_cold | 2.612 | 5.971 | met on the schematic |
+| supply current at typical, 1.8 V and 27 C | at most 800 | 791.16 | uA | tt | 658.71 | 791.16 | met on the schematic |
 | largest \|model - transistors\| f0 difference over eight codes | at most 3 |  | % |  |  |  | not measured |
 | self-checking logic bench | at most 0 |  | failures |  |  |  | not measured |
 | outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | routing violations of the placed and routed logic | at most 0 |  | violations |  |  |  | not measured |
-| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.8454 | deg | tt | 0.59353 | 1.8454 | met on the schematic |
-| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -3.5835 | deg | ss_cold | -3.5835 | 0.52422 | missed on the schematic |
-| comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 6.533 | ns | ss_hot | 1.743 | 6.533 | missed on the schematic |
+| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.7137 | deg | tt | 0.96378 | 1.7137 | met on the schematic |
+| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -0.14808 | deg | ss_hot | -0.14808 | 1.5125 | met on the schematic |
+| comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 6.313 | ns | ss_hot | 1.733 | 6.313 | missed on the schematic |
 | buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | met on the schematic |
+| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 925.68 | mV | tt | 0.0011 | 925.68 | missed on the schematic |
+| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -2.2723 | % | ss_hot sample 5 | -2.2723 | 2.0601 | met on the schematic |
+| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -35.111 | dB | tt sample 1 | -47.463 | -35.111 | missed on the schematic |
+| V_BP - vcm during the last calibration step, 3 sigma over mismatch | at least -5, at most 5 | -41.029 | mV | tt, 3sigma of 6 samples | -41.029 | 30.447 | missed on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 2.7471 | deg | tt | 1.9122 | 2.7471 | missed on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 3.8215 | deg | ss_cold | 1.5667 | 3.8215 | missed on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 3.4413 | deg | ss_cold | 1.0732 | 3.4413 | missed on the schematic |
+| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -248.29 | dBV | ff_cold | -255.37 | -248.29 | met on the schematic |
 
-At tt the calibrated code is 32 and f0 is 993.2 kHz (the same run's resonator bench). The supply current of 794 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 659 uA.
+At tt the calibrated code is 33 and f0 is 1003.9 kHz; at ss_hot, ss_cold and ff_cold the codes are 56, 50 and 18 (the same run's resonator bench). The supply current of 791 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 659 uA. Each block now receives 5 uA from the bias block.
+
+rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png). The same run of `signoff run signoff/rake_core.toml` passes DRC in KLayout and Magic and LVS (132 devices, 13 ports), extracts 3024 fF of wiring, and catches the layout fault, but the follower loop on the extracted core has 47.1 deg of margin at ff_cold and 50.5 deg at tt against 55, from the wiring on the follower's inner nets. The extracted core is not yet put back into the whole-circuit benches, so no figure above is extracted.
 
 ## Ports
 

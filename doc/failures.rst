@@ -226,3 +226,9 @@ Supply measures outside control
 Parameters in control lines
    A .param can't be used in a dc line inside .control, and op vectors are lost once another analysis
    changes the current plot. The buffer bench copies them into variables first.
+
+Single-point range check
+   The large-signal lead deck first wrote its code-58 ratio of V_C1 to V_BP from ``ac lin 2`` over
+   0.999 to 1 MHz, which ngspice runs as one point, and the table reader refuses a table of one row,
+   so the bench failed at every corner in the clean-clone run. Fix: three points up to 1 MHz, with
+   the ratio read at 1 MHz.

@@ -19,7 +19,7 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from the schematics, simulated in ngspice by the clean-clone run of `.ci/run` on commit 67f11f1 (the table is that run's spec/table.md for signoff/rake_tune.toml). The three rows of the large-signal gyrator lead come from `signoff sim signoff/rake_tune.toml inductor_large` at the four corners on the next commit, because the deck of 67f11f1 wrote its code-58 range check with a single AC point and the post script refused it. The whole circuit calibrates at every corner, with no runaway at 200 mV. THD at ss_hot, the overload case, the large-signal lead and the detector's DC error over mismatch are still open and stand in signoff/pending.
+The figures below come from the schematics, simulated in ngspice by the clean-clone run of `.ci/run` on commit 3f6214c (the table is that run's spec/table.md for signoff/rake_tune.toml). The whole circuit calibrates at every corner, with no runaway at 200 mV. THD at ss_hot, the overload case, the large-signal lead and the detector's DC error over mismatch are still open and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

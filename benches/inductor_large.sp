@@ -1,5 +1,4 @@
 rake-tune gyrator net lead at 1 MHz, 200 mV peak at the tank
-.include "$ROOT/spice/rake_core.spice"
 
 .param b5=0 b4=1 b3=0 b2=0 b1=0 b0=1
 vdd vdd 0 {vdd}
@@ -37,7 +36,8 @@ xb2 vdd 0 ibb2 vc1 vc1b rake_buffer
 xf2 vdd 0 ibf2 vcm vc1b zl 0 r5 r4 r3 r2 r1 r0 rake_core
 vprobe bp zl 0
 xb3 vdd 0 ibb3 vc1 vlp rake_buffer
-xcmp vdd 0 ibcmp cal vcm vbp cmpn rake_comparator
+xhp vdd 0 ready vcm vbp vbpd rake_highpass
+xcmp vdd 0 ibcmp cal vcm vbpd cmpn rake_comparator
 xcmpinv cmpn 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1
 
 .control

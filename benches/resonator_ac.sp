@@ -2,7 +2,6 @@ rake-tune resonator small signal at the calibrated code
 * rake.resonator fills in the corner's header and cells and the code
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$ROOT/spice/rake_core.spice"
 .include "$ROOT/spice/rake_analog.spice"
 
 .param code=32 range_code=32

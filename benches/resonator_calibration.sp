@@ -3,7 +3,6 @@ rake-tune resonator calibration from enable
 * SIGNOFF_NETLIST and ROOT in the environment and links build/logic/rake_cal into its folder.
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$ROOT/spice/rake_core.spice"
 .include "$ROOT/spice/rake_analog.spice"
 
 .param range_code=32 tenable=1u tfirst=0.5u tclk=1u tstop=132u
@@ -35,12 +34,12 @@ alogic [dcmp dready den dclk] [dsat ddone dc5 dc4 dc3 dc2 dc1 dc0 dcal] rakecal
 adac [dsat ddone dc5 dc4 dc3 dc2 dc1 dc0 dcal] [sat done c5 c4 c3 c2 c1 c0 cal] dacbridge
 .model dacbridge dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 
-.save v(en) v(clk) v(done) v(sat) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(ready) v(vbp) v(vcm)
+.save v(en) v(clk) v(done) v(sat) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(ready) v(vbp) v(vcm) v(xip.vbpd)
 .tran 5n {tstop} 0 10n
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.txt v(en) v(done) v(sat) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vbp) v(vcm)
+wrdata calibration.txt v(en) v(done) v(sat) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vbp) v(vcm) v(xip.vbpd)
 .endc
 .end

@@ -2,7 +2,6 @@ rake-tune resonator recovery from a 400 mV overload at f0
 * rake.resonator fills in the corner's header and cells, the code and the measured f0
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$ROOT/spice/rake_core.spice"
 .include "$ROOT/spice/rake_analog.spice"
 
 .param code=32 range_code=32 fin=1meg tover={10/fin} tstop={30/fin}

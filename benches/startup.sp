@@ -1,5 +1,4 @@
 rake-tune start-up from enable, and from a supply ramp with en already high
-.include "$ROOT/spice/rake_core.spice"
 .include "$ROOT/spice/rake_analog.spice"
 
 * enable at 1 us with the supply up

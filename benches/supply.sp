@@ -1,5 +1,4 @@
 rake-tune supply current, running and calibrating
-.include "$ROOT/spice/rake_core.spice"
 .include "$ROOT/spice/rake_analog.spice"
 
 vdd vdd 0 {vdd} ac 1

@@ -6,7 +6,10 @@ Each finding below was worked as a concrete case, and the plan was changed where
 No limit of the specification was eased. The table also holds cases 12 to 14 from a later reading
 of the same documents and the cases of the second reading of the plan (C1 and C2). A test or run
 named here exists in the project unless the last column says it is not built yet, and such a part
-stands in ``signoff/pending``.
+stands in ``signoff/pending``. Cases D1 to D5 come from one reviewer who had only the specification,
+the plan and the later change that puts a high-pass (rake_highpass) between vbp and the comparator.
+The change as reviewed had 8 pF and tau = 10 us with the reset switch absent. The fixes below are
+what was built.
 
 .. list-table::
    :header-rows: 1
@@ -114,11 +117,10 @@ stands in ``signoff/pending``.
      - The follower's phase margin is taken with the ladder's own switches at their drawn sizes
        (nfet_01v8_lvt 100 um and pfet_01v8_lvt 40 um, L 0.35, in every leg towards X and towards
        the dump bus).
-     - ``follower_pm`` row at every corner: each follower case of the ``follower_loop`` bench drives
-       its X node through a ``rake_ladder`` instance at codes 1, 32 and 63, so the on and off leg
-       switches and the ladder's wire loads sit on X inside the loop. The dump bus goes to an ideal
-       vcm through 10 ohm there, and the switches' load on the real vcm driver is carried by the
-       ``inductor`` bench.
+     - ``follower_pm`` row at every corner: each follower case of the ``follower_loop`` bench is the
+       extracted rake_core at codes 1, 32 and 63, so the drawn leg switches and the extracted wiring
+       sit on X inside the loop. The vcm pin goes to an ideal vcm through 10 ohm there, and the
+       switches' load on the real vcm driver is carried by the ``inductor`` bench.
    * - C1
      - The comparator keeps slicing vbp after calibration. Its 1.8 V square wave couples into the tank
        through 1 fF as about 0.23 mV at f0, which no linear row sees.
@@ -134,3 +136,41 @@ stands in ``signoff/pending``.
        ``buffer_loop`` takes every buffer and the vcm driver at zero and maximum load, and the worst
        margin is the ``buffer_pm`` figure.
      - ``buffer_pm`` row
+   * - D1
+     - A code step moves vbp's DC by the zn offset times the change of beta1 R1 (30 mV at 3 sigma from
+       code 32 to 16 at ff_cold). With tau = 10 us about 37 % of it is left at the ninth vote, so the
+       early steps miss the 5 mV line while the last step meets it.
+     - serious
+     - tau is 5 us (4 pF, 1.25 Mohm), which leaves about 14 % at the ninth vote for 1.8 deg of lead.
+       The DC error figure is the largest mean over the votes of every step, not of the last step.
+     - ``detector_dc_error`` row (tt, six samples, 3 sigma); ``dc_error_mv`` of the resonator bench at
+       every corner
+   * - D2
+     - In power-down the capacitor keeps whatever vbp - vcm was, up to 0.9 V, which is still about
+       120 mV at the first step's deciding vote and would keep bit 5 wrongly.
+     - serious
+     - A low-Vt pfet switch empties the capacitor to vcm while ready is low, when the tank also holds
+       vbp at vcm. It opens with ready, so the running filter carries no load (Detector load while
+       running, doc/failures.rst).
+     - resonator bench: the calibration transient starts in power-down and enables at 1 us
+   * - D3
+     - On the tank node the branch would take 0.23 dB of gain at f0.
+     - minor
+     - None needed: the high-pass hangs on B1's output vbp, not on the tank node, and with the switch
+       open it loads vbp with 0.8 uS.
+     - ``gain`` row
+   * - D4
+     - The lead moves the calibrated f0 down by up to 0.29 % at ff_cold, and the model must carry it
+       and the settling after each step.
+     - minor
+     - The f0 rows carry it as built. The model is not built yet.
+     - ``f0_error`` rows; the model (not built yet)
+   * - D5
+     - vbpd is soft at 1 MHz (4 pF to vbp), so coupling from clk or cmp and the comparator's kickback
+       add offset and hysteresis there.
+     - minor
+     - vbpd carries a 20 fF wire load in the schematic. The comparator bench keeps its stiff source,
+       because its delay row judges the comparator alone; the kickback through the high-pass is in
+       the resonator bench's calibration.
+     - ``comparator`` bench; resonator bench
+

@@ -29,31 +29,57 @@ Large-signal runaway at the slow corners
    though its calibration ends within 2.3 % of the clock. Open for that sample.
 
 THD at ss_hot
-   THD stays at -31 dB at ss_hot against -40. The distortion is second order and comes from F2's X
-   node, which carries about 10 mV of 2 MHz, because the class-AB output needs a strongly
-   non-linear gate drive for 26 uA peaks at 5 uA of quiescent current and the loop has too little
-   gain at 2 MHz and 125 C to hide it. Three attempts were recorded, each with the 200 mV transient
-   at code 56 and ss_hot: the follower as built gives -31.4 dB (resonator bench); output devices and
-   copies 1.5 times wider with the compensation slowed back to 56 deg at ff_cold give -35.5 dB; the
-   same output stage with the faster compensation gives -40.4 dB but only 45.7 deg of margin at
-   ff_cold. The wider output stage also costs 27 uA, which the supply row does not leave. Open.
+   THD stays above -40 dB at ss_hot. The distortion is second order and comes from F2's X node,
+   which carries about 10 mV of 2 MHz, because the class-AB output needs a strongly non-linear gate
+   drive for 26 uA peaks at 5 uA of quiescent current and the loop has too little gain at 2 MHz and
+   125 C to hide it. Three attempts were recorded, each with the 200 mV transient at code 56 and
+   ss_hot: the follower as built gives -31.4 dB (resonator bench); output devices and copies 1.5
+   times wider with the compensation slowed back to 56 deg at ff_cold give -35.5 dB; the same output
+   stage with the faster compensation gives -40.4 dB but only 45.7 deg of margin at ff_cold. The
+   wider output stage also costs 27 uA, which the supply row does not leave. The output cascodes'
+   own bias (Follower, Output cascode headroom) took the schematic to -36.0 dB; the extracted core
+   gives -33.8 dB. Open.
 
 Overload
-   With 400 mV peak at f0 for 10 periods, the resonator at tt, ss_hot and ss_cold goes rail to rail
-   within three periods and stays in a relaxation oscillation when the input returns to 200 mV. F2
-   loses its X node near 43 uA, where the C1 node passes about 430 mV, and the saturated gyrator
-   then sustains the oscillation. ff_cold recovers. Open.
+   With 400 mV peak at f0 for 10 periods, the resonator at tt, ss_hot and ss_cold went rail to rail
+   within three periods and stayed in a relaxation oscillation when the input returned to 200 mV.
+   At tt F2 lost its X node near 43 uA because its output pfet was in triode (Follower, Output
+   cascode headroom). With that fixed, tt and ff_cold recover (0.01 mV), and two causes remain at
+   the slow corners. At ss_hot, B2's input leaves its range below vcm - 0.41 V. There the n pair's
+   tail has collapsed and the p pair's drains meet its 0.72 V nfet diode load, so both pairs are
+   off and the output runs 200 mV below the input. At ss_cold, F2's output pfet runs out at about
+   60 uA of sourcing current once C1 passes 0.55 V. Two buffer attempts were recorded (buffer_loop
+   and a DC sweep of the buffer into 7 kohm at ss_hot and ss_cold). Wider, shorter mirror loads (nfet
+   W 12, L 2 and pfet W 32, L 2) made the buffer saturate without reversing, and ss_hot then
+   recovered, but gain over +-400 mV fell to 0.915 at ss_hot and 0.988 at ss_cold and noise rose
+   13 %. A wider nfet load alone (W 12, L 4) put the buffer's margin at ff_cold at 44.2 deg, below
+   the 45 deg row, and its gain over +-400 mV at ss_hot at 0.943. Both were taken back. Open at
+   ss_hot and ss_cold.
 
 Large-signal lead
    The gyrator's net lead grows with amplitude, because the class-AB output's mean transconductance
-   rises with the signal and the follower's inductive X impedance falls. At 200 mV on the tank it
-   reads 2.7 deg at tt (code 32) and 2.9 to 3.8 deg at ss_cold, against 1.0 to 1.7 deg and 0.2 to
-   1.5 deg in small signal (inductor bench, the same codes). Open.
+   rises with the signal and the follower's inductive X impedance falls. With the extracted core,
+   200 mV on the tank reads 2.0 to 2.6 deg at tt, 1.4 to 2.5 deg at ss_hot and 2.6 to 3.5 deg at
+   ss_cold (inductor_large bench), against 0.8 to 1.6, -0.4 to 1.3 and -0.4 to 1.2 deg in small
+   signal (inductor bench, the same codes). A shorter lead resistor (L 5.6 um) moved every corner
+   down by 0.8 to 1.0 deg and put the small-signal lead at ss_hot and ss_cold below the slow window
+   (-1.38 deg), so the lead resistor was left as it was. Open at the slow corners.
 
 Detector DC error
-   vbp - vcm during the last calibration step spreads with a sigma of 11.9 mV over six tt samples.
+   vbp - vcm during the last calibration step spread with a sigma of 11.9 mV over six tt samples.
    Most of it is F1's zn offset current (sigma 1.05 uA in the follower_loop bench) times the ladder's
-   beta1 R1, because zn passes through a copy and a second mirror in each half. Open.
+   beta1 R1, because the class-AB copies run at 5 uA in weak inversion and mismatch by about 20 %
+   of that. Area alone would need about a hundred times the copies' area, on the output gates, to
+   reach the follower's own 0.1 uA sigma. Fix: the comparator now sees vbp through a high-pass (rake_highpass, 4 pF and
+   1.25 Mohm, tau 5 us), so vbp's DC stays off the detector. The resonator bench prints the DC at
+   the comparator's inputs over the votes of each step and keeps the largest, and vbp's own offset
+   beside it.
+
+Detector load while running
+   The high-pass's reset switch was first driven by cal, so it also closed after calibration and
+   put 4 pF from vbp to vcm while running. That raised the gain at f0 by 0.07 to 0.28 dB and the
+   noise at ss_hot to 204.8 uV. Fix: the switch follows ready, so it only empties the capacitor in
+   power-down, while the tank holds vbp at vcm.
 
 Supply current over the limit
    The faster follower and the doubled preamplifier current put the calibrating supply at 838 uA.
@@ -121,6 +147,35 @@ Preamplifier drive
    Feeding the second stage from a replica diode in place of the preamplifier's diode node cost
    20 deg of margin at code 63, because that node carries a proportional path that the loop needs.
    Fix: the diode node drives the folded cascode directly.
+
+Output cascode headroom
+   The output pfets' cascodes shared their bias with the folded cascode, which left the output
+   pfet 175 mV of drain-source voltage at tt and 190 mV at ss_hot. At 40 uA of sourcing current it
+   was in triode with its gate at 0.76 V, and X was lost near 60 uA, which set the overload case's
+   limit at tt. Fix: the output cascodes, the copies' cascodes and the zn mirror's cascodes get
+   their own replica bias (MB2B, MCQ1, MCQ2) about 0.2 V lower, and the two replicas share the old
+   5 uA. X now holds +-60 uA at tt and ss_hot. Lowering the shared bias instead cost the folded
+   cascode its headroom (narrower cascodes) or raised the X impedance at ss_hot to 374 ohm.
+
+Extracted loop margin
+   The follower loop in the extracted rake_core has 49.7 deg of margin at tt and 46.2 deg at
+   ff_cold at code 1, against 59 and 57 deg on the schematic (follower_loop bench). Scaling the
+   extracted wiring on one group of nets at a time by 0.1 gives the margin's sensitivity at ff_cold:
+   the preamplifier outputs add 2.9 deg, the fold nodes 2.1, the floating-source nodes 1.9, the
+   output gates 3.1 and X nothing. Three attempts were recorded (ff_cold, code 1, the extracted
+   netlist). A four times heavier weight on the follower's nets in the placement order gave
+   46.1 deg. The compensation capacitors 1.5 times larger with the first integrator 1.3 times
+   larger gave 55.6 deg, but the X impedance at ss_hot doubled to 632 ohm and zn lagged 5.7 deg at
+   code 63. Twice the compensation capacitance gave 56.5 deg with the same cost, and more slewing at
+   the output gates, which the overload case needs the least. A placement that keeps the follower's
+   inner nets within one row is the fix still to make. Open.
+
+Noise at ss_hot, extracted
+   With the extracted core, V_BP noise at ss_hot is 212 uV against 200 (resonator bench, code 57),
+   because the gain at f0 there rose to +0.39 dB. F1 makes most of it: the preamplifier pair
+   (65 uV each) and the zn mirror (42 uV each). Two attempts were recorded. The lead resistor cannot
+   move by more than 0.2 deg (Large-signal lead). A zn mirror of L 4.8 um raised the noise from 206
+   to 213 uV (a coarse .noise run on the same deck). Open.
 
 Simulator settings
    Scratch runs gave 50 deg of margin where the sign-off run gave 61.8 deg on the same netlist,

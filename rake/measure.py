@@ -183,6 +183,14 @@ def mean_over_periods(time, values, end, periods, period):
     return float(np.trapezoid(v, t) / (end - start))
 
 
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to choose from")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def largest_difference(time, values, reference_time, reference, freq, periods=10, points=512):
     """Largest |values - reference| over the last whole periods of two records that end together."""
     if not (math.isfinite(freq) and freq > 0):

@@ -25,6 +25,7 @@ PERIODS = 10
 # are the samples from 17 to 2 edges before the edge that ends the step
 VOTES = 16
 VOTE_LAG = 2
+STEP = 19
 
 
 def fill(text, paths, params):
@@ -59,7 +60,7 @@ def calibrate(folder, paths, vdd):
     period = 1 / CLOCK_HZ
     run(folder, paths, "calibration", tfirst=f"{FIRST_EDGE:g}", tclk=f"{period:g}")
     bits = [f"v({bit})" for bit in BITS]
-    table = read_table(folder / "calibration.txt", ["time", "v(en)", "v(done)", "v(sat)", "v(vbp)", "v(vcm)"] + bits)
+    table = read_table(folder / "calibration.txt", ["time", "v(en)", "v(done)", "v(sat)", "v(vbp)", "v(vcm)", "v(xip.vbpd)"] + bits)
     time = table["time"]
     enabled = _first_rise(time, table["v(en)"], vdd / 2)
     finished = _first_rise(time, table["v(done)"], vdd / 2)
@@ -67,10 +68,14 @@ def calibrate(folder, paths, vdd):
     saturated = measure.code_from_levels([table["v(sat)"][-1]], vdd)
     cycles = measure.cycles_between(enabled, finished, FIRST_EDGE, period)
 
-    # dc error at the detector over the last step's votes
+    # dc error at the comparator's inputs over each step's votes, the largest of the six steps;
+    # vbp's own offset ahead of the high-pass over the last step
     last_vote = measure.last_edge(finished, FIRST_EDGE, period) - VOTE_LAG * period
-    error = measure.mean_over_periods(time, table["v(vbp)"] - table["v(vcm)"], last_vote, VOTES, period)
-    return code, cycles, saturated, error
+    detector = table["v(xip.vbpd)"] - table["v(vcm)"]
+    steps = [last_vote - later * STEP * period for later in range(len(BITS))]
+    error = measure.largest_magnitude([measure.mean_over_periods(time, detector, end, VOTES, period) for end in steps])
+    offset = measure.mean_over_periods(time, table["v(vbp)"] - table["v(vcm)"], last_vote, VOTES, period)
+    return code, cycles, saturated, error, offset
 
 
 def small_signal(folder, paths, code):
@@ -113,7 +118,7 @@ def main():
     link.symlink_to(logic)
 
     paths = {"SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT}
-    code, cycles, saturated, dc_error = calibrate(folder, paths, vdd)
+    code, cycles, saturated, dc_error, vbp_offset = calibrate(folder, paths, vdd)
     f0, gain, rms, f0_before = small_signal(folder, paths, code)
     thd, swing, worst, plain = large_signal(folder, paths, code, f0)
     recovery = overload(folder, paths, code, f0, plain)
@@ -129,6 +134,7 @@ def main():
     print(f"thd_db = {thd:.3f}")
     print(f"swing_mv = {swing * 1e3:.2f}")
     print(f"dc_error_mv = {dc_error * 1e3:.3f}")
+    print(f"vbp_offset_mv = {vbp_offset * 1e3:.3f}")
     print(f"overload_recovery_mv = {recovery * 1e3:.4f}")
     print(f"swing node: {worst}", file=sys.stderr)
 

@@ -17,7 +17,8 @@ xf2 vdd vss ibf2 vcm vc1b bp vss r5 r4 r3 r2 r1 r0 rake_core
 * lowpass output
 xb3 vdd vss ibb3 vc1 vlp rake_buffer
 
-* phase detector, powered only while calibrating
-xcmp vdd vss ibcmp cal vcm vbp cmpn rake_comparator
+* phase detector, ac coupled, powered only while calibrating
+xhp vdd vss ready vcm vbp vbpd rake_highpass
+xcmp vdd vss ibcmp cal vcm vbpd cmpn rake_comparator
 xcmpinv cmpn vss vss vdd vdd cmp sky130_fd_sc_hd__inv_1
 .ends rake_analog

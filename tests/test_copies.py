@@ -119,7 +119,8 @@ def altered(old, new):
     ("vprobe bp zl 0", "vprobe bp zl 0\ncextra zl 0 1p"),
     ("xf2 vdd 0 ibf2 vcm vc1b zl 0", "xf2 vdd 0 ibf2 vcm vc1b bp 0"),
     ("xf1 vdd 0 ibf1 vcm vbp vdd vc1", "xf1 vdd 0 ibf1 vcm vbpx vdd vc1"),
-    ("xcmp vdd 0 ibcmp cal vcm vbp cmpn", "xcmp vdd 0 ibcmp cal vc1 vbp cmpn"),
+    ("xcmp vdd 0 ibcmp cal vcm vbpd cmpn", "xcmp vdd 0 ibcmp cal vc1 vbpd cmpn"),
+    ("xhp vdd 0 ready vcm vbp vbpd rake_highpass", "xhp vdd 0 cal vcm vbp vbpd rake_highpass"),
     ("xf2 vdd 0 ibf2 vcm vc1b zl 0", "xf2 vdd 0 ibf2 vcm vc1b zl 0 m=2"),
 ])
 def test_an_altered_copy_differs(old, new):
@@ -128,8 +129,8 @@ def test_an_altered_copy_differs(old, new):
 
 def test_renamed_ports_are_the_same_copy():
     text = altered("xb1 vdd 0 ibb1 bp vbp rake_buffer", "xb1 vdd 0 ibb1 bp out rake_buffer")
-    for old in ("vcm vbp vdd vc1", "vcm vbp cmpn"):
-        text = text.replace(old, old.replace("vbp", "out"))
+    for old, new in (("vcm vbp vdd vc1", "vcm out vdd vc1"), ("vcm vbp vbpd", "vcm out vbpd")):
+        text = text.replace(old, new)
     assert differences(TOP.read_text(), text) == []
 
 

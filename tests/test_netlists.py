@@ -5,6 +5,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = sorted((ROOT / "xschem").glob("*.sch"))
+
+# drawn in rake_core and simulated extracted, so their wiring comes from the layout
+DRAWN = {"rake_follower", "rake_ladder"}
 KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|nfet_01v8_lvt|pfet_01v8_lvt|res_high_po|cap_mim_m3_1)$")
 
 
@@ -37,7 +40,7 @@ def test_transistors_carry_junction_areas(schematic):
             assert found and found[1].strip("'") not in ("0", "0.0"), f"{card.split()[0]} has no {key}"
 
 
-@pytest.mark.parametrize("schematic", SCHEMATICS, ids=lambda path: path.stem)
+@pytest.mark.parametrize("schematic", [path for path in SCHEMATICS if path.stem not in DRAWN], ids=lambda path: path.stem)
 def test_every_net_has_a_wire_load(schematic):
     nets, loaded = set(), set()
     for card in cards(schematic.stem):
@@ -49,3 +52,8 @@ def test_every_net_has_a_wire_load(schematic):
         nets.update(node.lower() for node in words[1:model])
     missing = sorted(nets - loaded - {"vdd", "vss", "0"})
     assert not missing, f"nets without a Cw wire load: {missing}"
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN))
+def test_drawn_cells_carry_no_estimated_wire_load(cell):
+    assert not [card for card in cards(cell) if card.lower().startswith("cw")]

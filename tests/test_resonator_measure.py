@@ -124,3 +124,17 @@ def test_a_deck_without_the_parameter_fails():
         fill(text, PATHS, {"code": 45})
     with pytest.raises(MeasurementError):
         fill(text.replace("$SIGNOFF_NETLIST", "cells.spice"), PATHS, {})
+
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    assert measure.largest_magnitude([1.5e-3, -4.0e-3, 2.0e-3]) == pytest.approx(-4.0e-3)
+    assert measure.largest_magnitude([2.0e-3, -4.0e-3, 1.5e-3]) == pytest.approx(-4.0e-3)
+    assert measure.largest_magnitude([-1.0e-3, 3.0e-3]) == pytest.approx(3.0e-3)
+    assert measure.largest_magnitude([3.0e-3, -1.0e-3]) == pytest.approx(3.0e-3)
+
+
+def test_largest_magnitude_fails_on_nothing_or_nan():
+    with pytest.raises(measure.MeasurementError):
+        measure.largest_magnitude([])
+    with pytest.raises(measure.MeasurementError):
+        measure.largest_magnitude([1e-3, float("nan")])

@@ -29,7 +29,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
 T {w: 5 uA pmos bias} 660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB2 L=1.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB2 L=1.2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=vcp}
 C {lab_pin.sym} 1020 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
-T {w: 5 uA pmos cascode bias} 1060 40 0 0 0.2 0.2 {}
+T {w: 2.5 uA fold cascode bias} 1060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB3 L=1.2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ C {lab_pin.sym} 3020 30 0 1 {name=l30 lab=vfn}
 C {lab_pin.sym} 2980 0 0 0 {name=l31 lab=pb}
 C {lab_pin.sym} 3020 0 0 1 {name=l32 lab=vdd}
 T {w: 5 uA class-ab bias} 3060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=MCP2 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=MCP2 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -91,8 +91,8 @@ C {lab_pin.sym} 220 220 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 220 280 0 1 {name=l34 lab=qp}
 C {lab_pin.sym} 180 250 0 0 {name=l35 lab=vcp}
 C {lab_pin.sym} 220 250 0 1 {name=l36 lab=vdd}
-T {sets 0.25 V cascode headroom} 260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=MCP1 L=1 W=40 nf=2 mult=1
+T {sets 0.25 V under the fold sources} 260 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=MCP1 L=1 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 620 220 0 1 {name=l37 lab=qp}
 C {lab_pin.sym} 620 280 0 1 {name=l38 lab=vcp}
 C {lab_pin.sym} 580 250 0 0 {name=l39 lab=vcp}
 C {lab_pin.sym} 620 250 0 1 {name=l40 lab=vdd}
-T {replica of output cascode} 660 290 0 0 0.2 0.2 {}
+T {replica of fold cascode, half width at half current} 660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=MCN2 L=4 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -350,7 +350,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 970 0 1 {name=l150 lab=po}
 C {lab_pin.sym} 2620 1030 0 1 {name=l151 lab=x}
-C {lab_pin.sym} 2580 1000 0 0 {name=l152 lab=vcp}
+C {lab_pin.sym} 2580 1000 0 0 {name=l152 lab=vcpo}
 C {lab_pin.sym} 2620 1000 0 1 {name=l153 lab=vdd}
 T {l 1 um for z resistance} 2660 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1000 0 0 {name=MNO L=0.35 W=4 nf=2 mult=1
@@ -386,7 +386,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1220 0 1 {name=l166 lab=pz}
 C {lab_pin.sym} 1020 1280 0 1 {name=l167 lab=zp}
-C {lab_pin.sym} 980 1250 0 0 {name=l168 lab=vcp}
+C {lab_pin.sym} 980 1250 0 0 {name=l168 lab=vcpo}
 C {lab_pin.sym} 1020 1250 0 1 {name=l169 lab=vdd}
 T {l 1 um for z resistance} 1060 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1250 0 0 {name=MNZ L=0.35 W=4 nf=2 mult=1
@@ -422,7 +422,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1220 0 1 {name=l182 lab=pm}
 C {lab_pin.sym} 2620 1280 0 1 {name=l183 lab=dn}
-C {lab_pin.sym} 2580 1250 0 0 {name=l184 lab=vcp}
+C {lab_pin.sym} 2580 1250 0 0 {name=l184 lab=vcpo}
 C {lab_pin.sym} 2620 1250 0 1 {name=l185 lab=vdd}
 T {l 1 um for z resistance} 2660 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1250 0 0 {name=MNM L=0.35 W=4 nf=2 mult=1
@@ -494,7 +494,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1470 0 1 {name=l214 lab=pd}
 C {lab_pin.sym} 2620 1530 0 1 {name=l215 lab=dp}
-C {lab_pin.sym} 2580 1500 0 0 {name=l216 lab=vcp}
+C {lab_pin.sym} 2580 1500 0 0 {name=l216 lab=vcpo}
 C {lab_pin.sym} 2620 1500 0 1 {name=l217 lab=vdd}
 T {low-voltage cascode, 40 uA range} 2660 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1500 0 0 {name=MPE L=0.5 W=18 nf=2 mult=1
@@ -512,7 +512,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1720 0 1 {name=l222 lab=pe}
 C {lab_pin.sym} 220 1780 0 1 {name=l223 lab=zn}
-C {lab_pin.sym} 180 1750 0 0 {name=l224 lab=vcp}
+C {lab_pin.sym} 180 1750 0 0 {name=l224 lab=vcpo}
 C {lab_pin.sym} 220 1750 0 1 {name=l225 lab=vdd}
 T {l 1 um for z resistance} 260 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1750 0 0 {name=RZ1 W=0.69 L=10.8 model=res_high_po spiceprefix=X mult=1}
@@ -533,129 +533,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1750 0 0 {name=CC2 model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 1800 1720 0 0 {name=l234 lab=rb}
 C {lab_pin.sym} 1800 1780 0 0 {name=l235 lab=vss}
 T {second integrator, sets x resistance} 1860 1690 0 0 0.2 0.2 {}
-C {capa.sym} 2200 1750 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 1720 0 0 {name=l236 lab=a}
-C {lab_pin.sym} 2200 1780 0 0 {name=l237 lab=vss}
-C {capa.sym} 2600 1750 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 1720 0 0 {name=l238 lab=al}
-C {lab_pin.sym} 2600 1780 0 0 {name=l239 lab=vss}
-C {capa.sym} 3000 1750 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 1720 0 0 {name=l240 lab=b}
-C {lab_pin.sym} 3000 1780 0 0 {name=l241 lab=vss}
-C {capa.sym} 200 2000 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1970 0 0 {name=l242 lab=bl}
-C {lab_pin.sym} 200 2030 0 0 {name=l243 lab=vss}
-C {capa.sym} 600 2000 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1970 0 0 {name=l244 lab=dn}
-C {lab_pin.sym} 600 2030 0 0 {name=l245 lab=vss}
-C {capa.sym} 1000 2000 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 1970 0 0 {name=l246 lab=dp}
-C {lab_pin.sym} 1000 2030 0 0 {name=l247 lab=vss}
-C {capa.sym} 1400 2000 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 1970 0 0 {name=l248 lab=f1}
-C {lab_pin.sym} 1400 2030 0 0 {name=l249 lab=vss}
-C {capa.sym} 1800 2000 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1970 0 0 {name=l250 lab=f2}
-C {lab_pin.sym} 1800 2030 0 0 {name=l251 lab=vss}
-C {capa.sym} 2200 2000 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 1970 0 0 {name=l252 lab=ib}
-C {lab_pin.sym} 2200 2030 0 0 {name=l253 lab=vss}
-C {capa.sym} 2600 2000 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 1970 0 0 {name=l254 lab=n0}
-C {lab_pin.sym} 2600 2030 0 0 {name=l255 lab=vss}
-C {capa.sym} 3000 2000 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 1970 0 0 {name=l256 lab=n0d}
-C {lab_pin.sym} 3000 2030 0 0 {name=l257 lab=vss}
-C {capa.sym} 200 2250 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 2220 0 0 {name=l258 lab=nd}
-C {lab_pin.sym} 200 2280 0 0 {name=l259 lab=vss}
-C {capa.sym} 600 2250 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2220 0 0 {name=l260 lab=ne}
-C {lab_pin.sym} 600 2280 0 0 {name=l261 lab=vss}
-C {capa.sym} 1000 2250 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2220 0 0 {name=l262 lab=nm}
-C {lab_pin.sym} 1000 2280 0 0 {name=l263 lab=vss}
-C {capa.sym} 1400 2250 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 2220 0 0 {name=l264 lab=no}
-C {lab_pin.sym} 1400 2280 0 0 {name=l265 lab=vss}
-C {capa.sym} 1800 2250 0 0 {name=Cw16 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2220 0 0 {name=l266 lab=nz}
-C {lab_pin.sym} 1800 2280 0 0 {name=l267 lab=vss}
-C {capa.sym} 2200 2250 0 0 {name=Cw17 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 2220 0 0 {name=l268 lab=pb}
-C {lab_pin.sym} 2200 2280 0 0 {name=l269 lab=vss}
-C {capa.sym} 2600 2250 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 2220 0 0 {name=l270 lab=pd}
-C {lab_pin.sym} 2600 2280 0 0 {name=l271 lab=vss}
-C {capa.sym} 3000 2250 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 2220 0 0 {name=l272 lab=pe}
-C {lab_pin.sym} 3000 2280 0 0 {name=l273 lab=vss}
-C {capa.sym} 200 2500 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 2470 0 0 {name=l274 lab=pm}
-C {lab_pin.sym} 200 2530 0 0 {name=l275 lab=vss}
-C {capa.sym} 600 2500 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2470 0 0 {name=l276 lab=po}
-C {lab_pin.sym} 600 2530 0 0 {name=l277 lab=vss}
-C {capa.sym} 1000 2500 0 0 {name=Cw22 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2470 0 0 {name=l278 lab=pz}
-C {lab_pin.sym} 1000 2530 0 0 {name=l279 lab=vss}
-C {capa.sym} 1400 2500 0 0 {name=Cw23 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 2470 0 0 {name=l280 lab=qn}
-C {lab_pin.sym} 1400 2530 0 0 {name=l281 lab=vss}
-C {capa.sym} 1800 2500 0 0 {name=Cw24 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2470 0 0 {name=l282 lab=qp}
-C {lab_pin.sym} 1800 2530 0 0 {name=l283 lab=vss}
-C {capa.sym} 2200 2500 0 0 {name=Cw25 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 2470 0 0 {name=l284 lab=r0}
-C {lab_pin.sym} 2200 2530 0 0 {name=l285 lab=vss}
-C {capa.sym} 2600 2500 0 0 {name=Cw26 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 2470 0 0 {name=l286 lab=ra}
-C {lab_pin.sym} 2600 2530 0 0 {name=l287 lab=vss}
-C {capa.sym} 3000 2500 0 0 {name=Cw27 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 2470 0 0 {name=l288 lab=rb}
-C {lab_pin.sym} 3000 2530 0 0 {name=l289 lab=vss}
-C {capa.sym} 200 2750 0 0 {name=Cw28 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 2720 0 0 {name=l290 lab=s7}
-C {lab_pin.sym} 200 2780 0 0 {name=l291 lab=vss}
-C {capa.sym} 600 2750 0 0 {name=Cw29 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2720 0 0 {name=l292 lab=s8}
-C {lab_pin.sym} 600 2780 0 0 {name=l293 lab=vss}
-C {capa.sym} 1000 2750 0 0 {name=Cw30 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2720 0 0 {name=l294 lab=tail}
-C {lab_pin.sym} 1000 2780 0 0 {name=l295 lab=vss}
-C {capa.sym} 1400 2750 0 0 {name=Cw31 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 2720 0 0 {name=l296 lab=tail0}
-C {lab_pin.sym} 1400 2780 0 0 {name=l297 lab=vss}
-C {capa.sym} 1800 2750 0 0 {name=Cw32 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2720 0 0 {name=l298 lab=vcm}
-C {lab_pin.sym} 1800 2780 0 0 {name=l299 lab=vss}
-C {capa.sym} 2200 2750 0 0 {name=Cw33 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 2720 0 0 {name=l300 lab=vcn}
-C {lab_pin.sym} 2200 2780 0 0 {name=l301 lab=vss}
-C {capa.sym} 2600 2750 0 0 {name=Cw34 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 2720 0 0 {name=l302 lab=vcp}
-C {lab_pin.sym} 2600 2780 0 0 {name=l303 lab=vss}
-C {capa.sym} 3000 2750 0 0 {name=Cw35 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 2720 0 0 {name=l304 lab=vdd}
-C {lab_pin.sym} 3000 2780 0 0 {name=l305 lab=vss}
-C {capa.sym} 200 3000 0 0 {name=Cw36 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 2970 0 0 {name=l306 lab=vfn}
-C {lab_pin.sym} 200 3030 0 0 {name=l307 lab=vss}
-C {capa.sym} 600 3000 0 0 {name=Cw37 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2970 0 0 {name=l308 lab=vfn1}
-C {lab_pin.sym} 600 3030 0 0 {name=l309 lab=vss}
-C {capa.sym} 1000 3000 0 0 {name=Cw38 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2970 0 0 {name=l310 lab=vfp}
-C {lab_pin.sym} 1000 3030 0 0 {name=l311 lab=vss}
-C {capa.sym} 1400 3000 0 0 {name=Cw39 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 2970 0 0 {name=l312 lab=vfp1}
-C {lab_pin.sym} 1400 3030 0 0 {name=l313 lab=vss}
-C {capa.sym} 1800 3000 0 0 {name=Cw40 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2970 0 0 {name=l314 lab=x}
-C {lab_pin.sym} 1800 3030 0 0 {name=l315 lab=vss}
-C {capa.sym} 2200 3000 0 0 {name=Cw41 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 2970 0 0 {name=l316 lab=zn}
-C {lab_pin.sym} 2200 3030 0 0 {name=l317 lab=vss}
-C {capa.sym} 2600 3000 0 0 {name=Cw42 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 2970 0 0 {name=l318 lab=zp}
-C {lab_pin.sym} 2600 3030 0 0 {name=l319 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MB2B L=1.2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=l320 lab=vcpo}
+C {lab_pin.sym} 20 3330 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} -20 3300 0 0 {name=l322 lab=ib}
+C {lab_pin.sym} 20 3300 0 1 {name=l323 lab=vss}
+T {w: 2.5 uA output cascode bias} 60 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3300 0 0 {name=MCQ2 L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3270 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 420 3330 0 1 {name=l325 lab=qq}
+C {lab_pin.sym} 380 3300 0 0 {name=l326 lab=vcpo}
+C {lab_pin.sym} 420 3300 0 1 {name=l327 lab=vdd}
+T {w: 0.4 V under the output pmos, 60 uA at x} 460 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3300 0 0 {name=MCQ1 L=1 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 3270 0 1 {name=l328 lab=qq}
+C {lab_pin.sym} 820 3330 0 1 {name=l329 lab=vcpo}
+C {lab_pin.sym} 780 3300 0 0 {name=l330 lab=vcpo}
+C {lab_pin.sym} 820 3300 0 1 {name=l331 lab=vdd}
+T {replica of output cascode, half width at half current} 860 3340 0 0 0.2 0.2 {}

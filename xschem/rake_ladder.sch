@@ -70,15 +70,6 @@ C {lab_pin.sym} 130 420 0 0 {name=l23 lab=b5}
 C {lab_pin.sym} 170 390 0 1 {name=l24 lab=dump}
 C {lab_pin.sym} 170 420 0 1 {name=l25 lab=vdd}
 T {as MPO5} 195 410 0 0 0.2 0.2 {}
-C {capa.sym} 300 120 0 0 {name=Cw_m5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 90 0 1 {name=l26 lab=m5}
-C {lab_pin.sym} 300 150 0 1 {name=l27 lab=vss}
-C {capa.sym} 300 220 0 0 {name=Cw_l5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 190 0 1 {name=l28 lab=l5}
-C {lab_pin.sym} 300 250 0 1 {name=l29 lab=vss}
-C {capa.sym} 400 0 0 0 {name=Cw_a4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 -30 0 1 {name=l30 lab=a4}
-C {lab_pin.sym} 400 30 0 1 {name=l31 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 750 0 0 0 {name=RS4 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -30 0 1 {name=l32 lab=a4}
 C {lab_pin.sym} 750 30 0 1 {name=l33 lab=a3}
@@ -134,15 +125,6 @@ C {lab_pin.sym} 630 420 0 0 {name=l54 lab=b4}
 C {lab_pin.sym} 670 390 0 1 {name=l55 lab=dump}
 C {lab_pin.sym} 670 420 0 1 {name=l56 lab=vdd}
 T {as MPO5} 695 410 0 0 0.2 0.2 {}
-C {capa.sym} 800 120 0 0 {name=Cw_m4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 90 0 1 {name=l57 lab=m4}
-C {lab_pin.sym} 800 150 0 1 {name=l58 lab=vss}
-C {capa.sym} 800 220 0 0 {name=Cw_l4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 190 0 1 {name=l59 lab=l4}
-C {lab_pin.sym} 800 250 0 1 {name=l60 lab=vss}
-C {capa.sym} 900 0 0 0 {name=Cw_a3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 -30 0 1 {name=l61 lab=a3}
-C {lab_pin.sym} 900 30 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1250 0 0 0 {name=RS3 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1250 -30 0 1 {name=l63 lab=a3}
 C {lab_pin.sym} 1250 30 0 1 {name=l64 lab=a2}
@@ -198,15 +180,6 @@ C {lab_pin.sym} 1130 420 0 0 {name=l85 lab=b3}
 C {lab_pin.sym} 1170 390 0 1 {name=l86 lab=dump}
 C {lab_pin.sym} 1170 420 0 1 {name=l87 lab=vdd}
 T {as MPO5} 1195 410 0 0 0.2 0.2 {}
-C {capa.sym} 1300 120 0 0 {name=Cw_m3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 90 0 1 {name=l88 lab=m3}
-C {lab_pin.sym} 1300 150 0 1 {name=l89 lab=vss}
-C {capa.sym} 1300 220 0 0 {name=Cw_l3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 190 0 1 {name=l90 lab=l3}
-C {lab_pin.sym} 1300 250 0 1 {name=l91 lab=vss}
-C {capa.sym} 1400 0 0 0 {name=Cw_a2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 -30 0 1 {name=l92 lab=a2}
-C {lab_pin.sym} 1400 30 0 1 {name=l93 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1750 0 0 0 {name=RS2 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 -30 0 1 {name=l94 lab=a2}
 C {lab_pin.sym} 1750 30 0 1 {name=l95 lab=a1}
@@ -262,15 +235,6 @@ C {lab_pin.sym} 1630 420 0 0 {name=l116 lab=b2}
 C {lab_pin.sym} 1670 390 0 1 {name=l117 lab=dump}
 C {lab_pin.sym} 1670 420 0 1 {name=l118 lab=vdd}
 T {as MPO5} 1695 410 0 0 0.2 0.2 {}
-C {capa.sym} 1800 120 0 0 {name=Cw_m2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 90 0 1 {name=l119 lab=m2}
-C {lab_pin.sym} 1800 150 0 1 {name=l120 lab=vss}
-C {capa.sym} 1800 220 0 0 {name=Cw_l2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 190 0 1 {name=l121 lab=l2}
-C {lab_pin.sym} 1800 250 0 1 {name=l122 lab=vss}
-C {capa.sym} 1900 0 0 0 {name=Cw_a1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 -30 0 1 {name=l123 lab=a1}
-C {lab_pin.sym} 1900 30 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2250 0 0 0 {name=RS1 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2250 -30 0 1 {name=l125 lab=a1}
 C {lab_pin.sym} 2250 30 0 1 {name=l126 lab=a0}
@@ -326,15 +290,6 @@ C {lab_pin.sym} 2130 420 0 0 {name=l147 lab=b1}
 C {lab_pin.sym} 2170 390 0 1 {name=l148 lab=dump}
 C {lab_pin.sym} 2170 420 0 1 {name=l149 lab=vdd}
 T {as MPO5} 2195 410 0 0 0.2 0.2 {}
-C {capa.sym} 2300 120 0 0 {name=Cw_m1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2300 90 0 1 {name=l150 lab=m1}
-C {lab_pin.sym} 2300 150 0 1 {name=l151 lab=vss}
-C {capa.sym} 2300 220 0 0 {name=Cw_l1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2300 190 0 1 {name=l152 lab=l1}
-C {lab_pin.sym} 2300 250 0 1 {name=l153 lab=vss}
-C {capa.sym} 2400 0 0 0 {name=Cw_a0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -30 0 1 {name=l154 lab=a0}
-C {lab_pin.sym} 2400 30 0 1 {name=l155 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2500 100 0 0 {name=RL0A W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 70 0 1 {name=l156 lab=a0}
 C {lab_pin.sym} 2500 130 0 1 {name=l157 lab=m0}
@@ -385,12 +340,6 @@ C {lab_pin.sym} 2630 420 0 0 {name=l175 lab=b0e}
 C {lab_pin.sym} 2670 390 0 1 {name=l176 lab=dump}
 C {lab_pin.sym} 2670 420 0 1 {name=l177 lab=vdd}
 T {as MPO5} 2695 410 0 0 0.2 0.2 {}
-C {capa.sym} 2800 120 0 0 {name=Cw_m0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 90 0 1 {name=l178 lab=m0}
-C {lab_pin.sym} 2800 150 0 1 {name=l179 lab=vss}
-C {capa.sym} 2800 220 0 0 {name=Cw_l0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 190 0 1 {name=l180 lab=l0}
-C {lab_pin.sym} 2800 250 0 1 {name=l181 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3000 100 0 0 {name=RTA W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 70 0 1 {name=l182 lab=a0}
 C {lab_pin.sym} 3000 130 0 1 {name=l183 lab=mt}
@@ -421,21 +370,6 @@ C {lab_pin.sym} 3130 420 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 3170 390 0 1 {name=l194 lab=dump}
 C {lab_pin.sym} 3170 420 0 1 {name=l195 lab=vdd}
 T {as MPO5} 3195 410 0 0 0.2 0.2 {}
-C {capa.sym} 3300 120 0 0 {name=Cw_mt m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3300 90 0 1 {name=l196 lab=mt}
-C {lab_pin.sym} 3300 150 0 1 {name=l197 lab=vss}
-C {capa.sym} 3300 220 0 0 {name=Cw_lt m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3300 190 0 1 {name=l198 lab=lt}
-C {lab_pin.sym} 3300 250 0 1 {name=l199 lab=vss}
-C {capa.sym} -200 0 0 0 {name=Cw_in m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -200 -30 0 1 {name=l200 lab=in}
-C {lab_pin.sym} -200 30 0 1 {name=l201 lab=vss}
-C {capa.sym} -200 300 0 0 {name=Cw_out m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} -200 270 0 1 {name=l202 lab=out}
-C {lab_pin.sym} -200 330 0 1 {name=l203 lab=vss}
-C {capa.sym} -200 400 0 0 {name=Cw_dump m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} -200 370 0 1 {name=l204 lab=dump}
-C {lab_pin.sym} -200 430 0 1 {name=l205 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MIP5 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -456,12 +390,6 @@ C {lab_pin.sym} -20 800 0 0 {name=l211 lab=b5}
 C {lab_pin.sym} 20 830 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l213 lab=vss}
 T {half the pfet, fast enough} 45 790 0 0 0.2 0.2 {}
-C {capa.sym} 150 700 0 0 {name=Cw_b5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 150 670 0 1 {name=l214 lab=b5}
-C {lab_pin.sym} 150 730 0 1 {name=l215 lab=vss}
-C {capa.sym} 150 800 0 0 {name=Cw_bb5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 150 770 0 1 {name=l216 lab=bb5}
-C {lab_pin.sym} 150 830 0 1 {name=l217 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MIP4 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -482,12 +410,6 @@ C {lab_pin.sym} 280 800 0 0 {name=l223 lab=b4}
 C {lab_pin.sym} 320 830 0 1 {name=l224 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l225 lab=vss}
 T {half the pfet, fast enough} 345 790 0 0 0.2 0.2 {}
-C {capa.sym} 450 700 0 0 {name=Cw_b4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 670 0 1 {name=l226 lab=b4}
-C {lab_pin.sym} 450 730 0 1 {name=l227 lab=vss}
-C {capa.sym} 450 800 0 0 {name=Cw_bb4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 770 0 1 {name=l228 lab=bb4}
-C {lab_pin.sym} 450 830 0 1 {name=l229 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MIP3 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -508,12 +430,6 @@ C {lab_pin.sym} 580 800 0 0 {name=l235 lab=b3}
 C {lab_pin.sym} 620 830 0 1 {name=l236 lab=vss}
 C {lab_pin.sym} 620 800 0 1 {name=l237 lab=vss}
 T {half the pfet, fast enough} 645 790 0 0 0.2 0.2 {}
-C {capa.sym} 750 700 0 0 {name=Cw_b3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 750 670 0 1 {name=l238 lab=b3}
-C {lab_pin.sym} 750 730 0 1 {name=l239 lab=vss}
-C {capa.sym} 750 800 0 0 {name=Cw_bb3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 750 770 0 1 {name=l240 lab=bb3}
-C {lab_pin.sym} 750 830 0 1 {name=l241 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MIP2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -534,12 +450,6 @@ C {lab_pin.sym} 880 800 0 0 {name=l247 lab=b2}
 C {lab_pin.sym} 920 830 0 1 {name=l248 lab=vss}
 C {lab_pin.sym} 920 800 0 1 {name=l249 lab=vss}
 T {half the pfet, fast enough} 945 790 0 0 0.2 0.2 {}
-C {capa.sym} 1050 700 0 0 {name=Cw_b2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1050 670 0 1 {name=l250 lab=b2}
-C {lab_pin.sym} 1050 730 0 1 {name=l251 lab=vss}
-C {capa.sym} 1050 800 0 0 {name=Cw_bb2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1050 770 0 1 {name=l252 lab=bb2}
-C {lab_pin.sym} 1050 830 0 1 {name=l253 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MIP1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -560,12 +470,6 @@ C {lab_pin.sym} 1180 800 0 0 {name=l259 lab=b1}
 C {lab_pin.sym} 1220 830 0 1 {name=l260 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l261 lab=vss}
 T {half the pfet, fast enough} 1245 790 0 0 0.2 0.2 {}
-C {capa.sym} 1350 700 0 0 {name=Cw_b1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 670 0 1 {name=l262 lab=b1}
-C {lab_pin.sym} 1350 730 0 1 {name=l263 lab=vss}
-C {capa.sym} 1350 800 0 0 {name=Cw_bb1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 770 0 1 {name=l264 lab=bb1}
-C {lab_pin.sym} 1350 830 0 1 {name=l265 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MZP5 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -666,21 +570,6 @@ C {lab_pin.sym} 2380 800 0 0 {name=l303 lab=b1}
 C {lab_pin.sym} 2420 830 0 1 {name=l304 lab=vss}
 C {lab_pin.sym} 2420 800 0 1 {name=l305 lab=vss}
 T {parallel pull-down, minimum} 2445 790 0 0 0.2 0.2 {}
-C {capa.sym} 1800 950 0 0 {name=Cw_s1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 920 0 1 {name=l306 lab=s1}
-C {lab_pin.sym} 1800 980 0 1 {name=l307 lab=vss}
-C {capa.sym} 1950 950 0 0 {name=Cw_s2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1950 920 0 1 {name=l308 lab=s2}
-C {lab_pin.sym} 1950 980 0 1 {name=l309 lab=vss}
-C {capa.sym} 2100 950 0 0 {name=Cw_s3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 920 0 1 {name=l310 lab=s3}
-C {lab_pin.sym} 2100 980 0 1 {name=l311 lab=vss}
-C {capa.sym} 2250 950 0 0 {name=Cw_s4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2250 920 0 1 {name=l312 lab=s4}
-C {lab_pin.sym} 2250 980 0 1 {name=l313 lab=vss}
-C {capa.sym} 2400 950 0 0 {name=Cw_z m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 920 0 1 {name=l314 lab=z}
-C {lab_pin.sym} 2400 980 0 1 {name=l315 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 700 0 0 {name=MOP0 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -741,15 +630,3 @@ C {lab_pin.sym} 3030 800 0 0 {name=l337 lab=b0eb}
 C {lab_pin.sym} 3070 830 0 1 {name=l338 lab=vss}
 C {lab_pin.sym} 3070 800 0 1 {name=l339 lab=vss}
 T {inverter, drives 140 um of gate} 3095 790 0 0 0.2 0.2 {}
-C {capa.sym} 2700 950 0 0 {name=Cw_s5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 920 0 1 {name=l340 lab=s5}
-C {lab_pin.sym} 2700 980 0 1 {name=l341 lab=vss}
-C {capa.sym} 2850 950 0 0 {name=Cw_b0eb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2850 920 0 1 {name=l342 lab=b0eb}
-C {lab_pin.sym} 2850 980 0 1 {name=l343 lab=vss}
-C {capa.sym} 3000 950 0 0 {name=Cw_b0e m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 920 0 1 {name=l344 lab=b0e}
-C {lab_pin.sym} 3000 980 0 1 {name=l345 lab=vss}
-C {capa.sym} 3150 950 0 0 {name=Cw_b0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3150 920 0 1 {name=l346 lab=b0}
-C {lab_pin.sym} 3150 980 0 1 {name=l347 lab=vss}

@@ -150,8 +150,8 @@ what was built.
        120 mV at the first step's deciding vote and would keep bit 5 wrongly.
      - serious
      - A low-Vt pfet switch empties the capacitor to vcm while ready is low, when the tank also holds
-       vbp at vcm. It opens with ready, so the running filter carries no load (Detector load while
-       running, doc/failures.rst).
+       vbp at vcm. It opens with ready, so the running filter carries no load (Design failures,
+       Detector load while running).
      - resonator bench: the calibration transient starts in power-down and enables at 1 us
    * - D3
      - On the tank node the branch would take 0.23 dB of gain at f0.

@@ -11,11 +11,11 @@ rake-tune is a self-calibrating second-order bandpass and lowpass resonator for 
                                         │                                       └─ C1 + lead R
                                        vss                                          │
                                                                       B3 ──► vlp ◄──┘
-   vbp ─► comparator (vs vcm) ─► kit inverter ─► cmp ─► rake_cal (SAR over β1, 16 votes a bit) ─► code
+   vbp ─► high-pass ─► comparator (vs vcm) ─► kit inverter ─► cmp ─► rake_cal (SAR over β1, 16 votes a bit) ─► code
    ibias ─► rake_bias ─► every block's 5 uA, vcm divider ─► vcm driver ─► vcm, ready
 ```
 
-During calibration the input switch takes an attenuated copy of the clock (200 mV peak fundamental). At f0 the bandpass output is in phase with the clock's fundamental, so the comparator's sample at each rising clock edge tells whether f0 lies above or below the clock. A six-step successive approximation over the β1 code, with a 16-vote majority per step, sets f0 within 124 cycles of enable and ready. The input then returns to vin, the clock is gated off, the comparator is powered down and the code is frozen until the next enable.
+During calibration the input switch takes an attenuated copy of the clock (200 mV peak fundamental). At f0 the bandpass output is in phase with the clock's fundamental, so the comparator's sample at each rising clock edge tells whether f0 lies above or below the clock. The comparator sees vbp through a high-pass of 5 us, so vbp's own DC offset stays off the detector. A six-step successive approximation over the β1 code, with a 16-vote majority per step, sets f0 within 124 cycles of enable and ready. The input then returns to vin, the clock is gated off, the comparator is powered down and the code is frozen until the next enable.
 
 ## Results
 
@@ -81,7 +81,7 @@ rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png)
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: rake_follower, rake_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_bias |
+| xschem/ | leaf cells: rake_follower, rake_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_highpass, rake_bias |
 | spice/ | rake_core (one follower with its ladder) and rake_analog (every analog block) |
 | rtl/ | rake_cal, the calibration logic, and the one-vector wrapper that ngspice's d_cosim loads |
 | layout/ | the Magic script that draws rake_core from the netlists, its placement plan and the layout picture's generator |

@@ -167,8 +167,10 @@ Extracted loop margin
    46.1 deg. The compensation capacitors 1.5 times larger with the first integrator 1.3 times
    larger gave 55.6 deg, but the X impedance at ss_hot doubled to 632 ohm and zn lagged 5.7 deg at
    code 63. Twice the compensation capacitance gave 56.5 deg with the same cost, and more slewing at
-   the output gates, which the overload case needs the least. A placement that keeps the follower's
-   inner nets within one row is the fix still to make. Open.
+   the output gates, which the overload case needs the least. Rows of 300 and 380 um in place of
+   220 um, which put the follower's transistors in fewer rows, gave 44.6 and 44.1 deg, because the
+   output gates' wiring grew to 88 and 120 fF along the longer rows. A placement that keeps each
+   inner net's devices side by side is the fix still to make. Open.
 
 Noise at ss_hot, extracted
    With the extracted core, V_BP noise at ss_hot is 212 uV against 200 (resonator bench, code 57),

@@ -38,7 +38,7 @@ CROSSING_BENCHES := follower_loop buffer_loop comparator startup inductor
 
 .PHONY: crossings
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings
 
 # rake_core drawn by Magic from the follower and ladder netlists

@@ -72,13 +72,16 @@ judged rows. The target exits with an error while any row is missed.
 
 The window of net lead narrows as Q rises, and Q after calibration is set by R·C. With R and C both
 high, cross_ff_rc_high has a Q of about 5.5, like the slow corners, so it is held to the slow window
-(``inductor_phase_slow``). The other three crossings are held to ``inductor_phase``.
+(``inductor_phase_slow``). The other three crossings are held to ``inductor_phase``. signoff judges
+both rows at all four crossings, and the table below applies the window named here.
 
 Results
 -------
 
-The run was made on commit f8b252b, with the circuit and these five benches as committed. The
-figures are from the schematics, at the nominal draw with no mismatch samples.
+The run was made on commit 48041ea, with the circuit and these five benches as committed. rake_core
+is the extracted layout (capacitance only) in ``follower_loop`` and ``inductor``, and every other
+block is its schematic. The figures are at the nominal draw with no mismatch samples. The follower
+margins are given at codes 1, 32 and 63 for F1, and F2 reads within 0.1 deg of F1 at each.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +93,12 @@ figures are from the schematics, at the nominal draw with no mismatch samples.
      - cross_ff_hot
      - cross_ss_rc_low
      - cross_ff_rc_high
-   * - ``follower_pm`` (deg)
+   * - ``follower_pm`` (deg), codes 1, 32, 63
      - at least 55
-     - 59.7
-     - 63.1
-     - 49.3, missed
-     - 50.1, missed
+     - 57.1, 67.0, 54.1, missed
+     - 50.6, 59.8, 61.6, missed
+     - 49.4, 58.9, 45.0, missed
+     - 38.3, 44.5, 68.1, missed
    * - ``buffer_pm`` (deg)
      - at least 45
      - 38.7, missed
@@ -117,28 +120,34 @@ figures are from the schematics, at the nominal draw with no mismatch samples.
    * - ``startup`` (us)
      - at most 6
      - 5.39
-     - 4.51
-     - 3.82
-     - 4.93
+     - 4.65
+     - 3.90
+     - 4.95
    * - net lead (deg), codes 17, 32, 58
      - -0.8 to 2.7; -0.6 to 2.0 at cross_ff_rc_high
-     - -0.48, -0.07, -1.22, missed
-     - 0.35, 0.65, -1.03, missed
-     - -0.78, -0.48, -1.22, missed
-     - 3.80, 3.99, 3.20, missed
+     - -0.78, -0.33, -1.70, missed
+     - 0.34, 0.62, -0.84, missed
+     - -0.97, -0.66, -1.50, missed
+     - 3.71, 3.91, 3.14, missed
+
+Every crossing misses at least one row, and no block was mended for them, so the misses stand in the
+crossings entry of signoff/pending.
 
 Failures
 --------
 
 Follower phase margin
-   Both followers fall below 55 deg at code 63 with slow transistors and low passives (49.3 deg at
-   cross_ss_rc_low), and at code 1 with fast transistors and high passives (50.1 deg at
-   cross_ff_rc_high). The slow and cold crossing, which missed before the follower's compensation
-   was reworked, now reads 59.7 deg.
+   With the extracted core, both followers miss 55 deg at every crossing. Fast transistors with high
+   passives are the worst, 38.3 deg at code 1, and fast transistors at 1.62 V and 125 C read 50.6 deg
+   there. Slow transistors miss at code 63, 45.0 deg with low passives and 54.1 deg at 1.62 V and
+   -40 C. On the schematic (commit f8b252b) only cross_ss_rc_low (49.3 deg) and cross_ff_rc_high
+   (50.1 deg) missed. The wiring of the follower's inner nets is the cause, as at the locked corners
+   (Design failures, Extracted loop margin).
 
 Buffer and vcm driver phase margin
    The worst loop is rake_vcm in each miss, with 52 pF at cross_ss_cold and cross_ss_rc_low and with
-   2 pF at cross_ff_rc_high.
+   2 pF at cross_ff_rc_high. The buffer and the vcm driver are unchanged since commit f8b252b, and so
+   are these figures.
 
 Buffer range
    The incremental gain of rake_buffer falls to 0.9746 at cross_ff_hot. The row is specified at
@@ -149,9 +158,11 @@ Comparator delay
 
 Net lead of the gyrator
    The lead resistor tracks R and C while the blocks' lag tracks the transistors, so the crossings
-   that pair them the other way round leave the window: code 58 lags beyond -0.8 deg at the three
-   crossings with typical or low passives (down to -1.22 deg), and fast transistors with high
-   passives lead by 3.2 to 4.0 deg at every code.
+   that pair them the other way round leave the window. Code 58 lags beyond -0.8 deg at the three
+   crossings with typical or low passives (down to -1.70 deg at cross_ss_cold), and fast transistors
+   with high passives lead by 3.1 to 3.9 deg at every code. Each figure lies within 0.5 deg of the
+   run on commit f8b252b, which had the schematic core and neither the output cascodes' own bias nor
+   the high-pass.
 
 Not run
 -------

@@ -53,8 +53,16 @@ Overload
    W 12, L 2 and pfet W 32, L 2) made the buffer saturate without reversing, and ss_hot then
    recovered, but gain over +-400 mV fell to 0.915 at ss_hot and 0.988 at ss_cold and noise rose
    13 %. A wider nfet load alone (W 12, L 4) put the buffer's margin at ff_cold at 44.2 deg, below
-   the 45 deg row, and its gain over +-400 mV at ss_hot at 0.943. Both were taken back. Open at
-   ss_hot and ss_cold.
+   the 45 deg row, and its gain over +-400 mV at ss_hot at 0.943. Both were taken back. The third
+   attempt kept the loads and moved their gates about 0.1 V away from the pair drains, through a
+   resistor (res_high_po, 130 to 170 um) carrying 0.6 uA and bypassed by 0.2 pF on each side. The
+   buffer then saturated without reversing from vcm - 0.6 V to vcm + 0.6 V at all four corners and
+   met every buffer row (gain over +-400 mV 0.9902 at ss_hot, margin 47.2 deg at ff_cold), but the
+   resonator at ss_hot still failed to recover (772 mV) and the calibrating supply rose to 797 uA.
+   In that run both followers reached their +-60 uA before B2 left its range, with F1's X node
+   135 mV from vcm, so the buffer alone cannot close the case at ss_hot. It was taken back, because
+   it spends 5 uA of the last 8 uA of supply without meeting the row. Open at ss_hot and ss_cold,
+   where the follower's output range is the cause.
 
 Large-signal lead
    The gyrator's net lead grows with amplitude, because the class-AB output's mean transconductance
@@ -63,7 +71,11 @@ Large-signal lead
    ss_cold (inductor_large bench), against 0.8 to 1.6, -0.4 to 1.3 and -0.4 to 1.2 deg in small
    signal (inductor bench, the same codes). A shorter lead resistor (L 5.6 um) moved every corner
    down by 0.8 to 1.0 deg and put the small-signal lead at ss_hot and ss_cold below the slow window
-   (-1.38 deg), so the lead resistor was left as it was. Open at the slow corners.
+   (-1.38 deg), so the lead resistor was left as it was. No value of the lead element can serve,
+   because it moves every code and amplitude together: at ss_cold the figures span -0.37 to
+   3.53 deg and at ss_hot -0.36 to 2.47 deg, wider than the slow window's 2.6 deg. The amplitude
+   dependence itself must fall by at least 1.3 deg, which is a change to the follower's output
+   stage. Open at the slow corners.
 
 Detector DC error
    vbp - vcm during the last calibration step spread with a sigma of 11.9 mV over six tt samples.

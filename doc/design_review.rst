@@ -141,7 +141,8 @@ what was built.
        code 32 to 16 at ff_cold). With tau = 10 us about 37 % of it is left at the ninth vote, so the
        early steps miss the 5 mV line while the last step meets it.
      - serious
-     - tau is 5 us (4 pF, 1.25 Mohm), which leaves about 14 % at the ninth vote for 1.8 deg of lead.
+     - tau is 2.5 us (4 pF, 625 kohm), which leaves about 2 % at the ninth vote for 3.6 deg of lead
+       (Design failures, Detector DC error).
        The DC error figure is the largest mean over the votes of every step, not of the last step.
      - ``detector_dc_error`` row (tt, six samples, 3 sigma); ``dc_error_mv`` of the resonator bench at
        every corner
@@ -163,7 +164,8 @@ what was built.
      - The lead moves the calibrated f0 down by up to 0.29 % at ff_cold, and the model must carry it
        and the settling after each step.
      - minor
-     - The f0 rows carry it as built. The model is not built yet.
+     - The f0 rows carry it as built. With tau = 2.5 us the lead is 3.6 deg and moves f0 down by about
+       0.4 %, one code at ss_hot and ss_cold. The model is not built yet.
      - ``f0_error`` rows; the model (not built yet)
    * - D5
      - vbpd is soft at 1 MHz (4 pF to vbp), so coupling from clk or cmp and the comparator's kickback

@@ -85,7 +85,12 @@ Detector DC error
    reach the follower's own 0.1 uA sigma. Fix: the comparator now sees vbp through a high-pass (rake_highpass, 4 pF and
    1.25 Mohm, tau 5 us), so vbp's DC stays off the detector. The resonator bench prints the DC at
    the comparator's inputs over the votes of each step and keeps the largest, and vbp's own offset
-   beside it.
+   beside it. That left -6.46 mV at 3 sigma, carried by the first two steps, because each code step
+   moves vbp's DC and 14 % of the change was still there at the deciding vote. Fix: tau is 2.5 us
+   (625 kohm), which leaves 2 % and gives 3.23 mV at 3 sigma over the same six tt samples
+   (resonator bench). The high-pass now leads by 3.6 deg at 1 MHz, which moves the calibrated f0
+   down by about 0.4 %, so ss_hot calibrates to code 56 (-0.93 %) in place of 57 (+0.84 %) and
+   ss_cold to 49 (+1.20 %) in place of 50 (+2.29 %).
 
 Detector load while running
    The high-pass's reset switch was first driven by cal, so it also closed after calibration and
@@ -189,7 +194,14 @@ Noise at ss_hot, extracted
    because the gain at f0 there rose to +0.39 dB. F1 makes most of it: the preamplifier pair
    (65 uV each) and the zn mirror (42 uV each). Two attempts were recorded. The lead resistor cannot
    move by more than 0.2 deg (Large-signal lead). A zn mirror of L 4.8 um raised the noise from 206
-   to 213 uV (a coarse .noise run on the same deck). Open.
+   to 213 uV (a coarse .noise run on the same deck). The third attempt was the preamplifier pair. A
+   .noise run of the resonator at code 57 gives it 69.4 uV each, of which 69.1 uV is channel thermal
+   noise, and each device already runs at a gm/Id of 17.5 /V, so a wider pair buys little gm. W 64
+   in place of W 16 (L 0.5) read 198.8 uV and W 32 read 204.1 uV (resonator bench, ss_hot), but the
+   follower margin at ff_cold fell from 46.2 to 38.2 and 43.7 deg (follower_loop bench), because
+   the pair's wiring doubled and the loop got faster. Restoring the margin with a larger first
+   integrator also lowered the lead at code 58 and raised the noise to 216 uV (a scratch run on the
+   hand-edited extracted netlist). None was kept.
 
 Simulator settings
    Scratch runs gave 50 deg of margin where the sign-off run gave 61.8 deg on the same netlist,

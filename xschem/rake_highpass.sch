@@ -10,27 +10,27 @@ C {ipin.sym} -300 -200 0 0 {name=p6 lab=ready}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=vcm}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=in}
 C {opin.sym} -300 -140 0 0 {name=p4 lab=out}
-T {vbp reaches the comparator through C0 and R0 to R3 hold its input at vcm, so the DC at vbp stays off the detector. tau is 5 us: 1.8 deg of lead at 1 MHz, and a code step's DC change has fallen to 14 % by the deciding vote. MS empties C0 until ready, while the tank holds vbp at vcm, so calibration starts from vcm and the running filter sees no load} -300 -100 0 0 0.25 0.25 {}
+T {vbp reaches the comparator through C0 and R0 to R3 hold its input at vcm, so the DC at vbp stays off the detector. tau is 2.5 us: 3.6 deg of lead at 1 MHz, and a code step's DC change has fallen to 2 % by the deciding vote. MS empties C0 until ready, while the tank holds vbp at vcm, so calibration starts from vcm and the running filter sees no load} -300 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=44.72 L=44.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=in}
 T {4 pF, bottom plate on the driven vbp side} 25 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R0 W=0.35 L=336.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R0 W=0.35 L=168.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=r1}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=vss}
-T {1.25 Mohm in four 313 kohm segments, narrowest drawn width for area} 325 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R1 W=0.35 L=336.5 model=res_high_po spiceprefix=X mult=1}
+T {625 kohm in four 156 kohm segments, narrowest drawn width for area} 325 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R1 W=0.35 L=168.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l6 lab=r1}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=r2}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=vss}
 T {as R0} 525 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2 W=0.35 L=336.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2 W=0.35 L=168.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=r2}
 C {lab_pin.sym} 700 30 0 1 {name=l10 lab=r3}
 C {lab_pin.sym} 680 0 0 0 {name=l11 lab=vss}
 T {as R0} 725 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R3 W=0.35 L=336.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R3 W=0.35 L=168.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l12 lab=r3}
 C {lab_pin.sym} 900 30 0 1 {name=l13 lab=vcm}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vss}

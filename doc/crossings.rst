@@ -147,7 +147,15 @@ Follower phase margin
 Buffer and vcm driver phase margin
    The worst loop is rake_vcm in each miss, with 52 pF at cross_ss_cold and cross_ss_rc_low and with
    2 pF at cross_ff_rc_high. The buffer and the vcm driver are unchanged since commit f8b252b, and so
-   are these figures.
+   are these figures. The cause is the driver's output quiescent current, which runs from 40 uA at
+   ss_cold to 278 uA at cross_ff_hot, so the pole of a 52 pF load moves about sevenfold, while with
+   no load the nulling zero leaves the loop gain flat near unity up to 100 to 150 MHz. A mended
+   driver was sought with buffer_loop at the four locked corners and the four crossings. Shorter
+   mirror loads (L 1) with 10 pF from the output to vss gave at least 46.2 deg everywhere, but
+   took 10.6 uA more at tt, which the supply row does not leave, and settled in 5.99 us in place of
+   4.40 us. Within the present current the best found was 42.6 deg (at cross_ff_hot). The fix still
+   to make is a quiescent current held steady over the corners, by giving the floating source's
+   pfet load more headroom than its 0.16 V at cross_ff_hot.
 
 Buffer range
    The incremental gain of rake_buffer falls to 0.9746 at cross_ff_hot. The row is specified at

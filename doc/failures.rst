@@ -26,7 +26,9 @@ Large-signal runaway at the slow corners
    run the F2 X node then stays within 20 mV of vcm at ss_hot, and the resonator bench calibrates to
    code 56 at ss_hot and 50 at ss_cold. One of six ss_hot mismatch samples (the resonator bench with
    six samples at ss_hot) still grows into the oscillation in the 200 mV run, with 812 mV of swing,
-   though its calibration ends within 2.3 % of the clock. Open for that sample.
+   though its calibration ends within 2.3 % of the clock. With the follower's output devices and
+   copies at twice the area (Follower, Copy mismatch) no ss_hot sample grows: the six swing from
+   288 to 321 mV (the resonator bench on commit 583f0d9, four corners with six samples each).
 
 THD at ss_hot
    THD stays above -40 dB at ss_hot. The distortion is second order and comes from F2's X node,
@@ -38,7 +40,9 @@ THD at ss_hot
    stage with the faster compensation gives -40.4 dB but only 45.7 deg of margin at ff_cold. The
    wider output stage also costs 27 uA, which the supply row does not leave. The output cascodes'
    own bias (Follower, Output cascode headroom) took the schematic to -36.0 dB; the extracted core
-   gives -33.8 dB. Open.
+   gave -33.8 dB. With the high-pass of 2.5 us and the follower's copies at twice the area the
+   extracted core gives -36.0 dB at ss_hot (code 56) and -39.0 dB at ss_cold (code 49), and -45.2
+   and -49.1 dB at tt and ff_cold (the resonator bench on commit 583f0d9, four corners with six samples each). Open.
 
 Overload
    With 400 mV peak at f0 for 10 periods, the resonator at tt, ss_hot and ss_cold went rail to rail
@@ -90,7 +94,9 @@ Detector DC error
    (625 kohm), which leaves 2 % and gives 3.23 mV at 3 sigma over the same six tt samples
    (resonator bench). The high-pass now leads by 3.6 deg at 1 MHz, which moves the calibrated f0
    down by about 0.4 %, so ss_hot calibrates to code 56 (-0.93 %) in place of 57 (+0.84 %) and
-   ss_cold to 49 (+1.20 %) in place of 50 (+2.29 %).
+   ss_cold to 49 (+1.20 %) in place of 50 (+2.29 %). With the follower's copies at twice the area
+   (Follower, Copy mismatch) the figure is 2.44 mV at 3 sigma over the six tt samples, and vbp's
+   own offset spreads from -9.1 to +8.8 mV (the resonator bench on commit 583f0d9, four corners with six samples each).
 
 Detector load while running
    The high-pass's reset switch was first driven by cal, so it also closed after calibration and
@@ -187,7 +193,9 @@ Extracted loop margin
    the output gates, which the overload case needs the least. Rows of 300 and 380 um in place of
    220 um, which put the follower's transistors in fewer rows, gave 44.6 and 44.1 deg, because the
    output gates' wiring grew to 88 and 120 fF along the longer rows. A placement that keeps each
-   inner net's devices side by side is the fix still to make. Open.
+   inner net's devices side by side is the fix still to make. With the output devices and copies at
+   twice the area and the compensation retuned (Copy mismatch) the margin is 47.5 deg at ff_cold and
+   51.1 deg at tt (follower_loop bench on commit 583f0d9, the extracted core). Open.
 
 Noise at ss_hot, extracted
    With the extracted core, V_BP noise at ss_hot is 212 uV against 200 (resonator bench, code 57),
@@ -201,7 +209,10 @@ Noise at ss_hot, extracted
    follower margin at ff_cold fell from 46.2 to 38.2 and 43.7 deg (follower_loop bench), because
    the pair's wiring doubled and the loop got faster. Restoring the margin with a larger first
    integrator also lowered the lead at code 58 and raised the noise to 216 uV (a scratch run on the
-   hand-edited extracted netlist). None was kept.
+   hand-edited extracted netlist). None was kept. The row is met since the high-pass of 2.5 us moved
+   the ss_hot calibration to code 56, where the gain at f0 is -0.24 dB: 188.7 uV at ss_hot, 165.9 at
+   tt, 130.4 at ss_cold and 179.3 at ff_cold (the resonator bench on commit 583f0d9, four corners with six samples each). The six ss_hot samples read 192.4 to 212.5 uV;
+   the noise row is judged at the nominal corners only.
 
 Simulator settings
    Scratch runs gave 50 deg of margin where the sign-off run gave 61.8 deg on the same netlist,
@@ -229,6 +240,28 @@ Input noise at high codes
 zn mirror flicker noise
    The zn mirror (nfet_01v8, W 4.8, L 1.2) gave 80 uV of V_BP noise at ff_cold and code 18, mostly
    flicker. Fix: four times the area at the same ratio.
+
+Copy mismatch
+   The class-AB output's copies (MPO, MNO and their zero-signal and mirror twins) ran at 5 uA in
+   weak inversion with L 0.35 um and mismatched by about 20 %. The copies set the inductance, and a
+   mismatch between the n and p halves makes it move with amplitude, so tt sample 5 calibrated where
+   vbp crossed the clock at 200 mV (code 39) while its small-signal f0 there was 939 kHz: -6.09 %
+   at tt and -7.67 % in ss_hot sample 5, which ran out of code, and -35.2 dB of THD in the worst tt
+   sample. Fix: output devices and copies at twice the area (pfet W 14, L 0.5; nfet W 6, L 0.5).
+   The first try left the floating source's quiescent replicas (MFNB1, MFPB1) at L 0.35, which
+   lowered the output quiescent current and put the small-signal lead at ss_hot and code 58 at
+   -1.20 deg, below the slow window; the replicas now have the output pair's length (W 6 and
+   W 12.6, L 0.5). The larger gates cost margin: compensation capacitors 1.1 times the area gave
+   45.4 deg at ff_cold, 1.2 times the area with the nulling resistors shortened by the same ratio
+   (L 9.0 um) gave 47.5 deg, the figure before the change being 46.2 deg (follower_loop bench, the
+   extracted core). The lead resistor went from L 6.35 to 6.5 um to bring the small-signal lead back
+   into its window (inductor bench: 0.75 to 1.59 deg at tt, -0.40 to 1.37 at ss_hot, -0.44 to 1.28
+   at ss_cold). After the change f0 spreads from -3.17 to +1.21 % over the six tt samples and from
+   -3.90 to +2.20 % over the six ss_hot samples, and THD over the tt samples from -50.7 to
+   -36.4 dB, two samples still above -40 dB (the resonator bench on commit 583f0d9, four corners with six samples each). Open for THD over mismatch. The same run with six
+   samples at ss_cold, where no row asks for them, gives f0 from -5.19 to +6.13 % and THD up to
+   -31.0 dB, and at ff_cold f0 down to -4.25 %: the copies still move the calibrated f0 by more
+   than the limit there. Open.
 
 Buffer and vcm driver
 ---------------------

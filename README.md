@@ -19,47 +19,47 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from the schematics, simulated in ngspice by the clean-clone run of `.ci/run` on commit 3f6214c (the table is that run's spec/table.md for signoff/rake_tune.toml). The whole circuit calibrates at every corner, with no runaway at 200 mV. THD at ss_hot, the overload case, the large-signal lead and the detector's DC error over mismatch are still open and stand in signoff/pending.
+The figures below come from the clean-clone run of `.ci/run` on commit 3b7c1b0, with an empty HOME (the table is that run's spec/table.md for signoff/rake_tune.toml). rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, inductor and inductor_large benches at every corner, and the other blocks are their schematics; signoff labels every row "on the schematic" because the other blocks are. The whole circuit calibrates at every corner, with no runaway at 200 mV, and meets f0, noise, gain, swing, start-up and supply at all four corners, f0 over mismatch at tt and ss_hot, and the detector's DC error. THD at ss_hot and over the tt samples, the follower loop's margin on the extracted core, the overload case, the large-signal lead at the slow corners and the comparator delay at the slow corners are still open and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | 1.6562 | % | ss_cold | -0.8541 | 1.6562 | met on the schematic |
-| f0 after calibration, typical corner alone | at least -4, at most 4 | 0.3879 | % | tt | 0.3879 | 0.3879 | met on the schematic |
-| f0 after calibration, over mismatch | at least -4, at most 4 | 2.8552 | % | tt sample 3 | -2.06 | 2.8552 | met on the schematic |
+| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | 1.585 | % | ss_cold | -0.7085 | 1.585 | met on the schematic |
+| f0 after calibration, typical corner alone | at least -4, at most 4 | 0.5555 | % | tt | 0.5555 | 0.5555 | met on the schematic |
+| f0 after calibration, over mismatch | at least -4, at most 4 | -3.1713 | % | tt sample 6 | -3.1713 | 1.2053 | met on the schematic |
 | clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 124 | 125 | met on the schematic |
-| f0 at code 32 before calibration, from 1 MHz | no limit | -1.6671 | % | tt | -26.934 | 33.119 | measured on the schematic (stretch) |
-| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 182.11 | uV rms | ss_hot | 120.87 | 182.11 | met on the schematic |
-| V_BP noise, stretch goal | at most 100 | 182.11 | uV rms | ss_hot | 120.87 | 182.11 | missed on the schematic (stretch) |
-| THD at V_BP, 200 mV peak input at f0 | at most -40 | -31.436 | dB | ss_hot | -47.548 | -31.436 | missed on the schematic |
-| THD at V_BP, stretch goal | at most -50 | -31.436 | dB | ss_hot | -47.548 | -31.436 | missed on the schematic (stretch) |
-| V_BP gain at f0 | at least -1.5, at most 0.5 | -0.9515 | dB | tt | -0.9515 | -0.3453 | met on the schematic |
-| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 305.77 | mV | ss_hot | 182.71 | 305.77 | met on the schematic |
-| phase margin of each follower loop, worst over both followers and codes | at least 55 | 57.883 | deg | ff_cold | 57.883 | 78.154 | met on the schematic |
+| f0 at code 32 before calibration, from 1 MHz | no limit | -1.6259 | % | tt | -26.984 | 33.077 | measured on the schematic (stretch) |
+| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 188.69 | uV rms | ss_hot | 130.45 | 188.69 | met on the schematic |
+| V_BP noise, stretch goal | at most 100 | 188.69 | uV rms | ss_hot | 130.45 | 188.69 | missed on the schematic (stretch) |
+| THD at V_BP, 200 mV peak input at f0 | at most -40 | -35.981 | dB | ss_hot | -49.076 | -35.981 | missed on the schematic |
+| THD at V_BP, stretch goal | at most -50 | -35.981 | dB | ss_hot | -49.076 | -35.981 | missed on the schematic (stretch) |
+| V_BP gain at f0 | at least -1.5, at most 0.5 | 0.1459 | dB | ss_cold | -0.8501 | 0.1459 | met on the schematic |
+| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 293.41 | mV | ss_hot | 183.82 | 293.41 | met on the schematic |
+| phase margin of each follower loop, worst over both followers and codes | at least 55 | 47.493 | deg | ff_cold | 47.493 | 70.008 | missed |
 | phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 45.294 | deg | ss_cold | 45.294 | 74.488 | met on the schematic |
-| time from enable until every bias current and DC level has settled | at most 6 | 5.971 | us | ss_cold | 2.612 | 5.971 | met on the schematic |
-| supply current at typical, 1.8 V and 27 C | at most 800 | 791.16 | uA | tt | 658.71 | 791.16 | met on the schematic |
+| time from enable until every bias current and DC level has settled | at most 6 | 5.971 | us | ss_cold | 2.472 | 5.971 | met on the schematic |
+| supply current at typical, 1.8 V and 27 C | at most 800 | 791.95 | uA | tt | 660.32 | 791.95 | met on the schematic |
 | largest \|model - transistors\| f0 difference over eight codes | at most 3 |  | % |  |  |  | not measured |
 | self-checking logic bench | at most 0 |  | failures |  |  |  | not measured |
 | outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | routing violations of the placed and routed logic | at most 0 |  | violations |  |  |  | not measured |
-| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.7137 | deg | tt | 0.96378 | 1.7137 | met on the schematic |
-| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -0.14808 | deg | ss_hot | -0.14808 | 1.5125 | met on the schematic |
+| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.595 | deg | tt | 0.74826 | 1.595 | met on the schematic |
+| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -0.44024 | deg | ss_cold | -0.44024 | 1.3678 | met on the schematic |
 | comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 6.313 | ns | ss_hot | 1.733 | 6.313 | missed on the schematic |
 | buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | met on the schematic |
-| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 925.68 | mV | tt | 0.0011 | 925.68 | missed on the schematic |
-| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -2.2723 | % | ss_hot sample 5 | -2.2723 | 2.0601 | met on the schematic |
-| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -35.111 | dB | tt sample 1 | -47.463 | -35.111 | missed on the schematic |
-| V_BP - vcm during the last calibration step, 3 sigma over mismatch | at least -5, at most 5 | -41.029 | mV | tt, 3sigma of 6 samples | -41.029 | 30.447 | missed on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 2.7471 | deg | tt | 1.9122 | 2.7471 | missed on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 3.8215 | deg | ss_cold | 1.5667 | 3.8215 | missed on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 3.4413 | deg | ss_cold | 1.0732 | 3.4413 | missed on the schematic |
-| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -248.29 | dBV | ff_cold | -255.37 | -248.29 | met on the schematic |
+| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 886.24 | mV | ss_hot | 0.0013 | 886.24 | missed on the schematic |
+| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -3.9004 | % | ss_hot sample 6 | -3.9004 | 2.2047 | met on the schematic |
+| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -36.446 | dB | tt sample 6 | -50.679 | -36.446 | missed on the schematic |
+| DC at the comparator's inputs during calibration, the largest mean over any step's votes, 3 sigma over mismatch | at least -5, at most 5 | 2.4423 | mV | tt, 3sigma of 6 samples | -1.7689 | 2.4423 | met on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 2.6415 | deg | tt | 1.8019 | 2.6415 | met on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 3.5521 | deg | ss_cold | 1.4035 | 3.5521 | missed on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 2.4678 | deg | ss_cold | 1.55 | 2.4678 | missed on the schematic |
+| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -228.19 | dBV | tt | -243.15 | -228.19 | met on the schematic |
 
-At tt the calibrated code is 33 and f0 is 1003.9 kHz; at ss_hot, ss_cold and ff_cold the codes are 56, 50 and 18 (the same run's resonator bench). The supply current of 791 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 659 uA. Each block now receives 5 uA from the bias block.
+The calibrated codes are 33 at tt (1005.6 kHz), 56 at ss_hot (997.2 kHz), 49 at ss_cold (1015.9 kHz) and 18 at ff_cold (992.9 kHz), from the same run's resonator bench. The supply current of 792 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 660 uA. Each block receives 5 uA from the bias block.
 
-rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png). The same run of `signoff run signoff/rake_core.toml` passes DRC in KLayout and Magic and LVS (132 devices, 13 ports), extracts 3024 fF of wiring, and catches the layout fault, but the follower loop on the extracted core has 47.1 deg of margin at ff_cold and 50.5 deg at tt against 55, from the wiring on the follower's inner nets. The extracted core is not yet put back into the whole-circuit benches, so no figure above is extracted.
+rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 219.07 by 214.26 um). The same run of `signoff run signoff/rake_core.toml` passes DRC and LVS (135 devices, 13 ports), extracts 3085 fF of wiring, and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors), but the follower loop on the extracted core has 47.5 deg of margin at ff_cold and 51.1 deg at tt against 55, from the wiring on the follower's inner nets. The whole CI run took 38 minutes on 8 cores.
 
 ## Ports
 

@@ -11,15 +11,15 @@ Gyrator lag
    gyrator's net phase at 1 MHz was a lag of 8.9 to 14.3 deg (inductor bench at codes 32 and 58) in
    place of the planned lead. The blocks lag far more than the plan's 0.4 deg each: each buffer lags
    about 2 deg into the ladder, and the follower's inductive X impedance (440 ohm at tt) lags the
-   legs switched to X. Fix: the lead resistor in series with C1 was raised from 877 ohm to 2.52 kohm,
-   and then lowered to 1.85 kohm once the follower's X impedance fell (below). The lead still moves
-   with the code at the slow corners, which is still open.
+   legs switched to X. Fix: the lead resistor in series with C1 was raised from 877 ohm to 2.52
+   kohm, and then lowered to 1.85 kohm once the follower's X impedance fell (below). The lead still
+   moves with the code at the slow corners, which is still open.
 
 Large-signal runaway at the slow corners
    With 200 mV at f0, the resonator at ss_hot and ss_cold grew into a rail-to-rail relaxation
    oscillation within 10 us, and calibration there ended at code 48. F2's X node was the first to
-   leave virtual ground, at about 26 uA of signal: the folded cascode's output branch carried only
-   7 uA into 6.3 pF of compensation, so the output gates slewed, and the class-AB floating source,
+   leave virtual ground, at about 26 uA of signal: the folded cascode's output branch carried only 7
+   uA into 6.3 pF of compensation, so the output gates slewed, and the class-AB floating source,
    sized for 5 uA, took the rest of that branch and cut the output quiescent current to 1.5 uA at
    ss_cold. Fix: the floating source is sized to the branch current, the second-stage tail is 20 uA
    so the branch carries 12 uA, and the compensation is smaller and faster (below). In the 200 mV
@@ -27,8 +27,9 @@ Large-signal runaway at the slow corners
    code 56 at ss_hot and 50 at ss_cold. One of six ss_hot mismatch samples (the resonator bench with
    six samples at ss_hot) still grows into the oscillation in the 200 mV run, with 812 mV of swing,
    though its calibration ends within 2.3 % of the clock. With the follower's output devices and
-   copies at twice the area (Follower, Copy mismatch) no ss_hot sample grows: the six swing from
-   288 to 321 mV (the resonator bench on commit 583f0d9, four corners with six samples each).
+   copies at twice the area (Follower, Copy mismatch) no ss_hot sample grows: the six swing from 288
+   to 321 mV (the resonator bench with the extracted core on commit 583f0d9, four corners with six
+   samples each).
 
 THD at ss_hot
    THD stays above -40 dB at ss_hot. The distortion is second order and comes from F2's X node,
@@ -42,61 +43,64 @@ THD at ss_hot
    own bias (Follower, Output cascode headroom) took the schematic to -36.0 dB; the extracted core
    gave -33.8 dB. With the high-pass of 2.5 us and the follower's copies at twice the area the
    extracted core gives -36.0 dB at ss_hot (code 56) and -39.0 dB at ss_cold (code 49), and -45.2
-   and -49.1 dB at tt and ff_cold (the resonator bench on commit 583f0d9, four corners with six samples each). Open.
+   and -49.1 dB at tt and ff_cold (the resonator bench with the extracted core on commit 583f0d9,
+   four corners with six samples each). Open.
 
 Overload
    With 400 mV peak at f0 for 10 periods, the resonator at tt, ss_hot and ss_cold went rail to rail
-   within three periods and stayed in a relaxation oscillation when the input returned to 200 mV.
-   At tt F2 lost its X node near 43 uA because its output pfet was in triode (Follower, Output
-   cascode headroom). With that fixed, tt and ff_cold recover (0.01 mV), and two causes remain at
-   the slow corners. At ss_hot, B2's input leaves its range below vcm - 0.41 V. There the n pair's
-   tail has collapsed and the p pair's drains meet its 0.72 V nfet diode load, so both pairs are
-   off and the output runs 200 mV below the input. At ss_cold, F2's output pfet runs out at about
-   60 uA of sourcing current once C1 passes 0.55 V. Two buffer attempts were recorded (buffer_loop
-   and a DC sweep of the buffer into 7 kohm at ss_hot and ss_cold). Wider, shorter mirror loads (nfet
-   W 12, L 2 and pfet W 32, L 2) made the buffer saturate without reversing, and ss_hot then
-   recovered, but gain over +-400 mV fell to 0.915 at ss_hot and 0.988 at ss_cold and noise rose
-   13 %. A wider nfet load alone (W 12, L 4) put the buffer's margin at ff_cold at 44.2 deg, below
-   the 45 deg row, and its gain over +-400 mV at ss_hot at 0.943. Both were taken back. The third
-   attempt kept the loads and moved their gates about 0.1 V away from the pair drains, through a
-   resistor (res_high_po, 130 to 170 um) carrying 0.6 uA and bypassed by 0.2 pF on each side. The
-   buffer then saturated without reversing from vcm - 0.6 V to vcm + 0.6 V at all four corners and
-   met every buffer row (gain over +-400 mV 0.9902 at ss_hot, margin 47.2 deg at ff_cold), but the
-   resonator at ss_hot still failed to recover (772 mV) and the calibrating supply rose to 797 uA.
-   In that run both followers reached their +-60 uA before B2 left its range, with F1's X node
-   135 mV from vcm, so the buffer alone cannot close the case at ss_hot. It was taken back, because
-   it spends 5 uA of the last 8 uA of supply without meeting the row. Open at ss_hot and ss_cold,
-   where the follower's output range is the cause.
+   within three periods and stayed in a relaxation oscillation when the input returned to 200 mV. At
+   tt F2 lost its X node near 43 uA because its output pfet was in triode (Follower, Output cascode
+   headroom). With that fixed, tt and ff_cold recover (0.01 mV), and two causes remain at the slow
+   corners. At ss_hot, B2's input leaves its range below vcm - 0.41 V. There the n pair's tail has
+   collapsed and the p pair's drains meet its 0.72 V nfet diode load, so both pairs are off and the
+   output runs 200 mV below the input. At ss_cold, F2's output pfet runs out at about 60 uA of
+   sourcing current once C1 passes 0.55 V. Two buffer attempts were recorded (buffer_loop and a DC
+   sweep of the buffer into 7 kohm at ss_hot and ss_cold). Wider, shorter mirror loads (nfet W 12, L
+   2 and pfet W 32, L 2) made the buffer saturate without reversing, and ss_hot then recovered, but
+   gain over +-400 mV fell to 0.915 at ss_hot and 0.988 at ss_cold and noise rose 13 %. A wider nfet
+   load alone (W 12, L 4) put the buffer's margin at ff_cold at 44.2 deg, below the 45 deg row, and
+   its gain over +-400 mV at ss_hot at 0.943. Both were taken back. The third attempt kept the loads
+   and moved their gates about 0.1 V away from the pair drains, through a resistor (res_high_po, 130
+   to 170 um) carrying 0.6 uA and bypassed by 0.2 pF on each side. The buffer then saturated without
+   reversing from vcm - 0.6 V to vcm + 0.6 V at all four corners and met every buffer row (gain over
+   +-400 mV 0.9902 at ss_hot, margin 47.2 deg at ff_cold), but the resonator at ss_hot still failed
+   to recover (772 mV) and the calibrating supply rose to 797 uA. In that run both followers reached
+   their +-60 uA before B2 left its range, with F1's X node 135 mV from vcm, so the buffer alone
+   cannot close the case at ss_hot. It was taken back, because it spends 5 uA of the last 8 uA of
+   supply without meeting the row. Open at ss_hot and ss_cold, where the follower's output range is
+   the cause.
 
 Large-signal lead
    The gyrator's net lead grows with amplitude, because the class-AB output's mean transconductance
    rises with the signal and the follower's inductive X impedance falls. With the extracted core,
-   200 mV on the tank reads 2.0 to 2.6 deg at tt, 1.4 to 2.5 deg at ss_hot and 2.6 to 3.5 deg at
-   ss_cold (inductor_large bench), against 0.8 to 1.6, -0.4 to 1.3 and -0.4 to 1.2 deg in small
-   signal (inductor bench, the same codes). A shorter lead resistor (L 5.6 um) moved every corner
-   down by 0.8 to 1.0 deg and put the small-signal lead at ss_hot and ss_cold below the slow window
-   (-1.38 deg), so the lead resistor was left as it was. No value of the lead element can serve,
-   because it moves every code and amplitude together: at ss_cold the figures span -0.37 to
-   3.53 deg and at ss_hot -0.36 to 2.47 deg, wider than the slow window's 2.6 deg. The amplitude
-   dependence itself must fall by at least 1.3 deg, which is a change to the follower's output
-   stage. Open at the slow corners.
+   200 mV on the tank reads 2.0 to 2.6 deg at tt, 1.4 to 2.6 deg at ss_hot and 2.6 to 3.6 deg at
+   ss_cold (inductor_large bench), against 0.7 to 1.6, -0.4 to 1.4 and -0.4 to 1.3 deg in small
+   signal (inductor bench, codes 17, 32 and 58; both benches in the clean-clone run of .ci/run on
+   commit 3b7c1b0, with the follower's copies at twice the area). A shorter lead resistor (L 5.6 um)
+   moved every corner down by 0.8 to 1.0 deg and put the small-signal lead at ss_hot and ss_cold
+   below the slow window (-1.38 deg), so the lead resistor was left as it was. No value of the lead
+   element can serve, because it moves every code and amplitude together: at ss_cold the figures
+   span -0.44 to 3.55 deg and at ss_hot -0.40 to 2.55 deg, wider than the slow window's 2.6 deg. The
+   amplitude dependence itself must fall by at least 1.3 deg, which is a change to the follower's
+   output stage. Open at the slow corners.
 
 Detector DC error
    vbp - vcm during the last calibration step spread with a sigma of 11.9 mV over six tt samples.
-   Most of it is F1's zn offset current (sigma 1.05 uA in the follower_loop bench) times the ladder's
-   beta1 R1, because the class-AB copies run at 5 uA in weak inversion and mismatch by about 20 %
-   of that. Area alone would need about a hundred times the copies' area, on the output gates, to
-   reach the follower's own 0.1 uA sigma. Fix: the comparator now sees vbp through a high-pass (rake_highpass, 4 pF and
-   1.25 Mohm, tau 5 us), so vbp's DC stays off the detector. The resonator bench prints the DC at
-   the comparator's inputs over the votes of each step and keeps the largest, and vbp's own offset
-   beside it. That left -6.46 mV at 3 sigma, carried by the first two steps, because each code step
-   moves vbp's DC and 14 % of the change was still there at the deciding vote. Fix: tau is 2.5 us
-   (625 kohm), which leaves 2 % and gives 3.23 mV at 3 sigma over the same six tt samples
-   (resonator bench). The high-pass now leads by 3.6 deg at 1 MHz, which moves the calibrated f0
-   down by about 0.4 %, so ss_hot calibrates to code 56 (-0.93 %) in place of 57 (+0.84 %) and
-   ss_cold to 49 (+1.20 %) in place of 50 (+2.29 %). With the follower's copies at twice the area
-   (Follower, Copy mismatch) the figure is 2.44 mV at 3 sigma over the six tt samples, and vbp's
-   own offset spreads from -9.1 to +8.8 mV (the resonator bench on commit 583f0d9, four corners with six samples each).
+   Most of it is F1's zn offset current (sigma 1.05 uA in the follower_loop bench) times the
+   ladder's beta1 R1, because the class-AB copies run at 5 uA in weak inversion and mismatch by
+   about 20 % of that. Area alone would need about a hundred times the copies' area, on the output
+   gates, to reach the follower's own 0.1 uA sigma. Fix: the comparator now sees vbp through a
+   high-pass (rake_highpass, 4 pF and 1.25 Mohm, tau 5 us), so vbp's DC stays off the detector. The
+   resonator bench prints the DC at the comparator's inputs over the votes of each step and keeps
+   the largest, and vbp's own offset beside it. That left -6.46 mV at 3 sigma, carried by the first
+   two steps, because each code step moves vbp's DC and 14 % of the change was still there at the
+   deciding vote. Fix: tau is 2.5 us (625 kohm), which leaves 2 % and gives 3.23 mV at 3 sigma over
+   the same six tt samples (resonator bench). The high-pass now leads by 3.6 deg at 1 MHz, which
+   moves the calibrated f0 down by about 0.4 %, so ss_hot calibrates to code 56 (-0.93 %) in place
+   of 57 (+0.84 %) and ss_cold to 49 (+1.20 %) in place of 50 (+2.29 %). With the follower's copies
+   at twice the area (Follower, Copy mismatch) the figure is 2.44 mV at 3 sigma over the six tt
+   samples, and vbp's own offset spreads from -9.1 to +8.8 mV (the resonator bench with the
+   extracted core on commit 583f0d9, four corners with six samples each).
 
 Detector load while running
    The high-pass's reset switch was first driven by cal, so it also closed after calibration and
@@ -139,7 +143,8 @@ Follower
 --------
 
 Dsub model error
-   nfet_01v8 at W 4, L 1, nf 2 falls in a model bin whose negative Dsub is a fatal error. Fix: L 1.2.
+   nfet_01v8 at W 4, L 1, nf 2 falls in a model bin whose negative Dsub is a fatal error. Fix: L
+   1.2.
 
 Class-AB bias collapse
    A two-diode class-AB bias stack of pfet_01v8 (threshold about 0.96 V at tt) left no headroom.
@@ -151,7 +156,8 @@ Floating pmos off
 
 Cascode headroom
    A single diode put the output cascode source 0.5 V below vdd, and at 40 uA the fixed cascode bias
-   put the mirrors in triode. Fix: a replica stack setting about 0.25 V, and wider cascodes and mirrors.
+   put the mirrors in triode. Fix: a replica stack setting about 0.25 V, and wider cascodes and
+   mirrors.
 
 zn gain error
    zn was 2.3 % low because the copy drain sat at 0.48 V against X at 0.9 V through L 0.5 cascodes.
@@ -199,20 +205,21 @@ Extracted loop margin
 
 Noise at ss_hot, extracted
    With the extracted core, V_BP noise at ss_hot is 212 uV against 200 (resonator bench, code 57),
-   because the gain at f0 there rose to +0.39 dB. F1 makes most of it: the preamplifier pair
-   (65 uV each) and the zn mirror (42 uV each). Two attempts were recorded. The lead resistor cannot
-   move by more than 0.2 deg (Large-signal lead). A zn mirror of L 4.8 um raised the noise from 206
-   to 213 uV (a coarse .noise run on the same deck). The third attempt was the preamplifier pair. A
+   because the gain at f0 there rose to +0.39 dB. F1 makes most of it: the preamplifier pair (65 uV
+   each) and the zn mirror (42 uV each). Two attempts were recorded. The lead resistor cannot move
+   by more than 0.2 deg (Large-signal lead). A zn mirror of L 4.8 um raised the noise from 206 to
+   213 uV (a coarse .noise run on the same deck). The third attempt was the preamplifier pair. A
    .noise run of the resonator at code 57 gives it 69.4 uV each, of which 69.1 uV is channel thermal
    noise, and each device already runs at a gm/Id of 17.5 /V, so a wider pair buys little gm. W 64
    in place of W 16 (L 0.5) read 198.8 uV and W 32 read 204.1 uV (resonator bench, ss_hot), but the
-   follower margin at ff_cold fell from 46.2 to 38.2 and 43.7 deg (follower_loop bench), because
-   the pair's wiring doubled and the loop got faster. Restoring the margin with a larger first
+   follower margin at ff_cold fell from 46.2 to 38.2 and 43.7 deg (follower_loop bench), because the
+   pair's wiring doubled and the loop got faster. Restoring the margin with a larger first
    integrator also lowered the lead at code 58 and raised the noise to 216 uV (a scratch run on the
    hand-edited extracted netlist). None was kept. The row is met since the high-pass of 2.5 us moved
    the ss_hot calibration to code 56, where the gain at f0 is -0.24 dB: 188.7 uV at ss_hot, 165.9 at
-   tt, 130.4 at ss_cold and 179.3 at ff_cold (the resonator bench on commit 583f0d9, four corners with six samples each). The six ss_hot samples read 192.4 to 212.5 uV;
-   the noise row is judged at the nominal corners only.
+   tt, 130.4 at ss_cold and 179.3 at ff_cold (the resonator bench with the extracted core on commit
+   583f0d9, four corners with six samples each). The six ss_hot samples read 192.4 to 212.5 uV; the
+   noise row is judged at the nominal corners only.
 
 Simulator settings
    Scratch runs gave 50 deg of margin where the sign-off run gave 61.8 deg on the same netlist,
@@ -245,23 +252,25 @@ Copy mismatch
    The class-AB output's copies (MPO, MNO and their zero-signal and mirror twins) ran at 5 uA in
    weak inversion with L 0.35 um and mismatched by about 20 %. The copies set the inductance, and a
    mismatch between the n and p halves makes it move with amplitude, so tt sample 5 calibrated where
-   vbp crossed the clock at 200 mV (code 39) while its small-signal f0 there was 939 kHz: -6.09 %
-   at tt and -7.67 % in ss_hot sample 5, which ran out of code, and -35.2 dB of THD in the worst tt
-   sample. Fix: output devices and copies at twice the area (pfet W 14, L 0.5; nfet W 6, L 0.5).
-   The first try left the floating source's quiescent replicas (MFNB1, MFPB1) at L 0.35, which
-   lowered the output quiescent current and put the small-signal lead at ss_hot and code 58 at
-   -1.20 deg, below the slow window; the replicas now have the output pair's length (W 6 and
-   W 12.6, L 0.5). The larger gates cost margin: compensation capacitors 1.1 times the area gave
-   45.4 deg at ff_cold, 1.2 times the area with the nulling resistors shortened by the same ratio
-   (L 9.0 um) gave 47.5 deg, the figure before the change being 46.2 deg (follower_loop bench, the
-   extracted core). The lead resistor went from L 6.35 to 6.5 um to bring the small-signal lead back
-   into its window (inductor bench: 0.75 to 1.59 deg at tt, -0.40 to 1.37 at ss_hot, -0.44 to 1.28
-   at ss_cold). After the change f0 spreads from -3.17 to +1.21 % over the six tt samples and from
-   -3.90 to +2.20 % over the six ss_hot samples, and THD over the tt samples from -50.7 to
-   -36.4 dB, two samples still above -40 dB (the resonator bench on commit 583f0d9, four corners with six samples each). Open for THD over mismatch. The same run with six
+   vbp crossed the clock at 200 mV (code 39) while its small-signal f0 there was 939 kHz: -6.09 % at
+   tt and -7.67 % in ss_hot sample 5, which ran out of code, and -35.2 dB of THD in the worst tt
+   sample. Fix: output devices and copies at twice the area (pfet W 14, L 0.5; nfet W 6, L 0.5). The
+   first try left the floating source's quiescent replicas (MFNB1, MFPB1) at L 0.35, which lowered
+   the output quiescent current and put the small-signal lead at ss_hot and code 58 at -1.20 deg,
+   below the slow window; the replicas now have the output pair's length (W 6 and W 12.6, L 0.5).
+   The larger gates cost margin: compensation capacitors 1.1 times the area gave 45.4 deg at
+   ff_cold, 1.2 times the area with the nulling resistors shortened by the same ratio (L 9.0 um)
+   gave 47.5 deg, the figure before the change being 46.2 deg (follower_loop bench with the
+   extracted core, scratch runs at the four corners). The lead resistor went from L 6.35 to 6.5 um
+   to bring the small-signal lead back into its window: 0.75 to 1.60 deg at tt and -0.44 to 1.37 deg
+   at the slow corners (inductor bench with the extracted core, the clean-clone run of .ci/run on
+   commit 3b7c1b0). After the change f0 spreads from -3.17 to +1.21 % over the six tt samples and
+   from -3.90 to +2.20 % over the six ss_hot samples, and THD over the tt samples from -50.7 to
+   -36.4 dB, two samples still above -40 dB (the resonator bench with the extracted core on commit
+   583f0d9, four corners with six samples each). Open for THD over mismatch. The same run with six
    samples at ss_cold, where no row asks for them, gives f0 from -5.19 to +6.13 % and THD up to
-   -31.0 dB, and at ff_cold f0 down to -4.25 %: the copies still move the calibrated f0 by more
-   than the limit there. Open.
+   -31.0 dB, and at ff_cold f0 down to -4.25 %: the copies still move the calibrated f0 by more than
+   the limit there. Open.
 
 Buffer and vcm driver
 ---------------------
@@ -271,21 +280,22 @@ Buffer noise
    straight into the output gates. Fix: RC-filtered gates and half the bias current in that chain.
 
 Mirror slope
-   A pfet mirror unit of W 4, L 1 ran at 1.17 V source-gate voltage and its drain-voltage mismatch gave
-   a 1 % gain slope. Fix: W 16, L 2.
+   A pfet mirror unit of W 4, L 1 ran at 1.17 V source-gate voltage and its drain-voltage mismatch
+   gave a 1 % gain slope. Fix: W 16, L 2.
 
 Latch-up at low input, ss_hot
    The buffer latched low below 0.46 V because regular-Vt nfet loads of the p pair pushed it into
    triode. Fix: low-Vt loads.
 
 Miller compensation
-   Miller capacitors alone gave 17.5 deg at 10 pF, and the vcm driver scaled from the buffer gave 17 deg
-   at no load. Fix: nulling resistors in series with the Miller capacitors, retuned for the vcm driver.
+   Miller capacitors alone gave 17.5 deg at 10 pF, and the vcm driver scaled from the buffer gave 17
+   deg at no load. Fix: nulling resistors in series with the Miller capacitors, retuned for the vcm
+   driver.
 
 vcm driver margin at no load
-   Raising the vcm driver's output current collapsed its no-load margin to 38 deg at ss_cold, because
-   the nulling zero pushed the no-load crossover to about 100 MHz. Fix: the nulling resistor set
-   against the Miller capacitor for both loads at once.
+   Raising the vcm driver's output current collapsed its no-load margin to 38 deg at ss_cold,
+   because the nulling zero pushed the no-load crossover to about 100 MHz. Fix: the nulling resistor
+   set against the Miller capacitor for both loads at once.
 
 Quiescent current through the translinear loop
    Halving the class-AB source current raised the vcm driver's output quiescent current from 165 to
@@ -311,14 +321,15 @@ Slow recovery
    stage's output is clamped near its trip point by an inverter with its input tied to its output.
 
 Trip-point shift
-   A sense inverter scaled by two moved its trip point through the narrow-width effect, giving 1.6 mV
-   of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed. The trim holds at tt
-   only, so the falling delay is 6.5 ns at ss_hot and 6.0 ns at ss_cold, which is still open.
+   A sense inverter scaled by two moved its trip point through the narrow-width effect, giving 1.6
+   mV of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed. The trim holds at
+   tt only, so the falling delay is 6.5 ns at ss_hot and 6.0 ns at ss_cold, which is still open.
 
 Five-transistor second stage
-   A five-transistor second stage saved current, but its diode node and output sat at different drain
-   voltages, so its systematic offset ran from -0.4 mV at tt to past 10 mV at ff_cold and the output
-   stuck. It was not used. Its power-down also leaked 105 uA until the mirror's sources were switched.
+   A five-transistor second stage saved current, but its diode node and output sat at different
+   drain voltages, so its systematic offset ran from -0.4 mV at tt to past 10 mV at ff_cold and the
+   output stuck. It was not used. Its power-down also leaked 105 uA until the mirror's sources were
+   switched.
 
 Clamp-copy output stage
    Driving an exact copy of the clamp inverter as the output stage met 5 ns at every corner with a
@@ -338,8 +349,8 @@ Supply measures outside control
    not be used by let inside it. Fix: the transient and its measures run inside .control.
 
 Parameters in control lines
-   A .param can't be used in a dc line inside .control, and op vectors are lost once another analysis
-   changes the current plot. The buffer bench copies them into variables first.
+   A .param can't be used in a dc line inside .control, and op vectors are lost once another
+   analysis changes the current plot. The buffer bench copies them into variables first.
 
 Single-point range check
    The large-signal lead deck first wrote its code-58 ratio of V_C1 to V_BP from ``ac lin 2`` over

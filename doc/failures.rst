@@ -11,15 +11,15 @@ Gyrator lag
    gyrator's net phase at 1 MHz was a lag of 8.9 to 14.3 deg (inductor bench at codes 32 and 58) in
    place of the planned lead. The blocks lag far more than the plan's 0.4 deg each: each buffer lags
    about 2 deg into the ladder, and the follower's inductive X impedance (440 ohm at tt) lags the
-   legs switched to X. Fix: the lead resistor in series with C1 was raised from 877 ohm to 2.52
-   kohm, and then lowered to 1.85 kohm once the follower's X impedance fell (below). The lead still
-   moves with the code at the slow corners, which is still open.
+   legs switched to X. Fix: the lead resistor in series with C1 was raised from 877 ohm to
+   2.52 kohm, and then lowered to 1.85 kohm once the follower's X impedance fell (below). The lead
+   still moves with the code at the slow corners, which is still open.
 
 Large-signal runaway at the slow corners
    With 200 mV at f0, the resonator at ss_hot and ss_cold grew into a rail-to-rail relaxation
    oscillation within 10 us, and calibration there ended at code 48. F2's X node was the first to
-   leave virtual ground, at about 26 uA of signal: the folded cascode's output branch carried only 7
-   uA into 6.3 pF of compensation, so the output gates slewed, and the class-AB floating source,
+   leave virtual ground, at about 26 uA of signal: the folded cascode's output branch carried only
+   7 uA into 6.3 pF of compensation, so the output gates slewed, and the class-AB floating source,
    sized for 5 uA, took the rest of that branch and cut the output quiescent current to 1.5 uA at
    ss_cold. Fix: the floating source is sized to the branch current, the second-stage tail is 20 uA
    so the branch carries 12 uA, and the compensation is smaller and faster (below). In the 200 mV
@@ -55,20 +55,20 @@ Overload
    collapsed and the p pair's drains meet its 0.72 V nfet diode load, so both pairs are off and the
    output runs 200 mV below the input. At ss_cold, F2's output pfet runs out at about 60 uA of
    sourcing current once C1 passes 0.55 V. Two buffer attempts were recorded (buffer_loop and a DC
-   sweep of the buffer into 7 kohm at ss_hot and ss_cold). Wider, shorter mirror loads (nfet W 12, L
-   2 and pfet W 32, L 2) made the buffer saturate without reversing, and ss_hot then recovered, but
-   gain over +-400 mV fell to 0.915 at ss_hot and 0.988 at ss_cold and noise rose 13 %. A wider nfet
-   load alone (W 12, L 4) put the buffer's margin at ff_cold at 44.2 deg, below the 45 deg row, and
-   its gain over +-400 mV at ss_hot at 0.943. Both were taken back. The third attempt kept the loads
-   and moved their gates about 0.1 V away from the pair drains, through a resistor (res_high_po, 130
-   to 170 um) carrying 0.6 uA and bypassed by 0.2 pF on each side. The buffer then saturated without
-   reversing from vcm - 0.6 V to vcm + 0.6 V at all four corners and met every buffer row (gain over
-   +-400 mV 0.9902 at ss_hot, margin 47.2 deg at ff_cold), but the resonator at ss_hot still failed
-   to recover (772 mV) and the calibrating supply rose to 797 uA. In that run both followers reached
-   their +-60 uA before B2 left its range, with F1's X node 135 mV from vcm, so the buffer alone
-   cannot close the case at ss_hot. It was taken back, because it spends 5 uA of the last 8 uA of
-   supply without meeting the row. Open at ss_hot and ss_cold, where the follower's output range is
-   the cause.
+   sweep of the buffer into 7 kohm at ss_hot and ss_cold). Wider, shorter mirror loads (nfet W 12,
+   L 2 and pfet W 32, L 2) made the buffer saturate without reversing, and ss_hot then recovered,
+   but gain over +-400 mV fell to 0.915 at ss_hot and 0.988 at ss_cold and noise rose 13 %. A wider
+   nfet load alone (W 12, L 4) put the buffer's margin at ff_cold at 44.2 deg, below the 45 deg row,
+   and its gain over +-400 mV at ss_hot at 0.943. Both were taken back. The third attempt kept the
+   loads and moved their gates about 0.1 V away from the pair drains, through a resistor
+   (res_high_po, 130 to 170 um) carrying 0.6 uA and bypassed by 0.2 pF on each side. The buffer then
+   saturated without reversing from vcm - 0.6 V to vcm + 0.6 V at all four corners and met every
+   buffer row (gain over +-400 mV 0.9902 at ss_hot, margin 47.2 deg at ff_cold), but the resonator
+   at ss_hot still failed to recover (772 mV) and the calibrating supply rose to 797 uA. In that run
+   both followers reached their +-60 uA before B2 left its range, with F1's X node 135 mV from vcm,
+   so the buffer alone cannot close the case at ss_hot. It was taken back, because it spends 5 uA of
+   the last 8 uA of supply without meeting the row. Open at ss_hot and ss_cold, where the follower's
+   output range is the cause.
 
 Large-signal lead
    The gyrator's net lead grows with amplitude, because the class-AB output's mean transconductance
@@ -143,8 +143,8 @@ Follower
 --------
 
 Dsub model error
-   nfet_01v8 at W 4, L 1, nf 2 falls in a model bin whose negative Dsub is a fatal error. Fix: L
-   1.2.
+   nfet_01v8 at W 4, L 1, nf 2 falls in a model bin whose negative Dsub is a fatal error. Fix:
+   L 1.2.
 
 Class-AB bias collapse
    A two-diode class-AB bias stack of pfet_01v8 (threshold about 0.96 V at tt) left no headroom.
@@ -288,9 +288,9 @@ Latch-up at low input, ss_hot
    triode. Fix: low-Vt loads.
 
 Miller compensation
-   Miller capacitors alone gave 17.5 deg at 10 pF, and the vcm driver scaled from the buffer gave 17
-   deg at no load. Fix: nulling resistors in series with the Miller capacitors, retuned for the vcm
-   driver.
+   Miller capacitors alone gave 17.5 deg at 10 pF, and the vcm driver scaled from the buffer gave
+   17 deg at no load. Fix: nulling resistors in series with the Miller capacitors, retuned for the
+   vcm driver.
 
 vcm driver margin at no load
    Raising the vcm driver's output current collapsed its no-load margin to 38 deg at ss_cold,
@@ -321,9 +321,10 @@ Slow recovery
    stage's output is clamped near its trip point by an inverter with its input tied to its output.
 
 Trip-point shift
-   A sense inverter scaled by two moved its trip point through the narrow-width effect, giving 1.6
-   mV of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed. The trim holds at
-   tt only, so the falling delay is 6.5 ns at ss_hot and 6.0 ns at ss_cold, which is still open.
+   A sense inverter scaled by two moved its trip point through the narrow-width effect, giving
+   1.6 mV of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed. The trim
+   holds at tt only, so the falling delay is 6.5 ns at ss_hot and 6.0 ns at ss_cold, which is still
+   open.
 
 Five-transistor second stage
    A five-transistor second stage saved current, but its diode node and output sat at different

@@ -19,7 +19,7 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 3b7c1b0, with an empty HOME (the table is that run's spec/table.md for signoff/rake_tune.toml). rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, inductor and inductor_large benches at every corner, and the other blocks are their schematics; signoff labels every row "on the schematic" because the other blocks are. The whole circuit calibrates at every corner, with no runaway at 200 mV, and meets f0, noise, gain, swing, start-up and supply at all four corners, f0 over mismatch at tt and ss_hot, and the detector's DC error. THD at ss_hot and over the tt samples, the follower loop's margin on the extracted core, the overload case, the large-signal lead at the slow corners and the comparator delay at the slow corners are still open and stand in signoff/pending.
+The figures below come from the clean-clone run of `.ci/run` on commit 3b7c1b0, with an empty HOME (the table is that run's spec/table.md for signoff/rake_tune.toml). rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, inductor and inductor_large benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner, with no runaway at 200 mV, and meets f0, noise, gain, swing, start-up and supply at all four corners, f0 over mismatch at tt and ss_hot, and the detector's DC error. THD at ss_hot and over the tt samples, the follower loop's margin on the extracted core, the overload case, the large-signal lead at the slow corners and the comparator delay at the slow corners are still open and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

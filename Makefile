@@ -55,3 +55,9 @@ $(LAYOUT)/rake_core.gds: layout/rake_core.tcl $(LAYOUT)/rake_core_units.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/rake_core.tcl
 	@test -s $@
+
+# rake_cal through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+
+flow:
+	python3 -m rake.flow

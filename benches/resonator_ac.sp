@@ -34,7 +34,7 @@ rvin vins vin 500
 set wr_singlescale
 set wr_vecnames
 ac dec 400 300k 3meg
-wrdata ac.txt v(vbp)
+wrdata ac.txt v(vbp) v(vlp)
 noise v(vbp) vvin dec 50 100k 10meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

@@ -130,8 +130,9 @@ margins are given at codes 1, 32 and 63 for F1, and F2 reads within 0.1 deg of F
      - -0.97, -0.66, -1.50, missed
      - 3.71, 3.91, 3.14, missed
 
-Every crossing misses at least one row, and no block was mended for them, so the misses stand in the
-crossings entry of signoff/pending.
+Every crossing misses at least one row, and no block was mended for them. Each missed row stands in
+signoff/pending under the key of the crossings configuration (for example
+``crossings:spec:follower_pm``) with its worst figure, so CI prints it.
 
 Failures
 --------

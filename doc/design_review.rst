@@ -5,8 +5,7 @@ The plan was reviewed before design work by readers who had only the specificati
 Each finding below was worked as a concrete case, and the plan was changed where a fix is given.
 No limit of the specification was eased. The table also holds cases 12 to 14 from a later reading
 of the same documents and the cases of the second reading of the plan (C1 and C2). A test or run
-named here exists in the project unless the last column says it is not built yet, and such a part
-stands in ``signoff/pending``. Cases D1 to D5 come from one reviewer who had only the specification,
+named here exists in the project. Cases D1 to D5 come from one reviewer who had only the specification,
 the plan and the later change that puts a high-pass (rake_highpass) between vbp and the comparator.
 The change as reviewed had 8 pF and tau = 10 us with the reset switch absent. The fixes below are
 what was built.
@@ -47,7 +46,8 @@ what was built.
      - serious
      - ``rake_cal`` is held in reset while en or ready is low and resets its code to 32. The ladder
        decoder maps code 0 to 1.
-     - supply-ramp case in the ``startup`` bench; logic reset test (not built yet)
+     - supply-ramp case in the ``startup`` bench; reset test of the ``logic`` bench (``logic_reset``
+       row)
    * - 5
      - After power-down C and C1 recover only through the resonator (tau up to 2.25 us), so the 6 us
        start-up is missed.
@@ -73,14 +73,14 @@ what was built.
      - minor
      - Steps are 19 cycles, votes are the samples at edges 2 to 17 and the decision is at edge 19, which
        makes 124 cycles from enable and ready.
-     - ``lock_cycles`` row; logic bench (not built yet)
+     - ``lock_cycles`` row; 128-cycle case of the ``logic`` bench (``logic_bench`` row)
    * - 9
      - A sign error through the kit inverter reads lead as lag and ends at code 1 with sat set.
      - minor
      - cmp is high when vbp is above vcm, counting the inverter. The comparator's out is high when
        inp (vcm) is above inn (vbp).
-     - ``resonator`` bench (a sign error ends at code 1 and fails ``f0_error``); sign case of the logic
-       bench (not built yet)
+     - ``resonator`` bench (a sign error ends at code 1 and fails ``f0_error``); inverted-detector
+       cases of the ``logic`` bench
    * - 10
      - At ss_hot B2 drives 60 uA into ladder 2 plus 2.6 uA for the input offset.
      - minor
@@ -165,8 +165,9 @@ what was built.
        and the settling after each step.
      - minor
      - The f0 rows carry it as built. With tau = 2.5 us the lead is 3.6 deg and moves f0 down by about
-       0.4 %, one code at ss_hot and ss_cold. The model is not built yet.
-     - ``f0_error`` rows; the model (not built yet)
+       0.4 %, one code at ss_hot and ss_cold. The model reads the high-pass's phase from its buffer
+       bench and adds it to the detector's phase at each trial code.
+     - ``f0_error`` rows; ``model`` and ``model_residue`` benches
    * - D5
      - vbpd is soft at 1 MHz (4 pF to vbp), so coupling from clk or cmp and the comparator's kickback
        add offset and hysteresis there.

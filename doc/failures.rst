@@ -358,3 +358,53 @@ Single-point range check
    0.999 to 1 MHz, which ngspice runs as one point, and the table reader refuses a table of one row,
    so the bench failed at every corner in the clean-clone run. Fix: three points up to 1 MHz, with
    the ratio read at 1 MHz.
+
+Noise plots after several analyses
+   The model's follower deck wrote its noise spectra from ``setplot noise1``, which failed ("no such
+   plot named noise1") because ngspice numbers a noise plot after the analyses run before it. Fix:
+   each noise run is followed by ``setplot previous``, which is the spectrum plot.
+
+Loop variable in a file name
+   ``wrdata ac_$value.txt`` inside a ``foreach`` loop is read as the variable ``value.txt``, and the
+   whole-circuit deck of the model stopped at its first code. Fix: ``ac_{$value}.txt``.
+
+Model
+-----
+
+Follower noise at high codes
+   The first model took each follower's output noise from one run at code 32 and added only the
+   ladder's thermal noise for other codes. At ss_hot, where the calibrated code is 56, it read
+   165.9 uV against 188.7 uV from the transistors (``signoff sim`` of the model bench at ss_hot
+   with the extracted core, before the fix). The amplifier's input noise meets the ladder's
+   conductance at X, which is 2.6 times larger at code 63 than at 32, and a run at code 63 reads
+   6.8 pA/rtHz at zn against 4.9 at code 32 (tt, 446 kHz). Fix: the noise deck runs each follower at codes 32
+   and 63, and the model splits the output noise into the follower's own noise, 4kT·G and the
+   input noise times G. ss_hot then reads 188.2 uV against 188.7 uV.
+
+Two-code split above f0
+   At ss_cold the split left a negative input noise at 9 and 10 MHz, where the follower's loop no
+   longer holds X and the measured current gain rises to 1.6, and the bench stopped. Fix: the split
+   must hold up to 3 MHz, and above that a negative part is taken as zero.
+
+Model bench time
+   With the mismatch samples in it, the model bench took 143 to 178 s a corner, while the ladder-leg
+   fault reruns it at four corners and faults aim at benches under 2 minutes. Fix: the samples run
+   in their own bench (``model_residue``), which has no row, and the whole-circuit AC runs at 100
+   points a decade. The model bench then took 87 to 96 s a corner with eight benches running.
+
+Logic
+-----
+
+Unknown test of a selected bit
+   In Icarus, ``$isunknown`` of a variable bit-select of a net tested the whole vector, and the
+   first reset test counted all 27 output bits whenever one was unknown. Fix: the test copies the
+   outputs into a variable and tests each bit of the copy.
+
+Reset from time zero
+   A bench that holds en low from time zero sees unknown outputs until the first clock edge, and one
+   with en and ready high from time zero never resets, because the asynchronous reset acts on the
+   falling edge of en and ready in simulation. In silicon ready is low at power-up until every bias
+   current is within 10 %, which the supply-ramp case of the ``startup`` bench shows. The logic
+   bench powers up armed and drops en at 250 ns, and the reset test starts each case with ready
+   low.
+

@@ -34,6 +34,14 @@ def figure_value(log, name):
     return float(found[0])
 
 
+def label(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+
+
 def finish(figure, name, run):
     figure.text(0.99, 0.01, f"doc/plots.py, {run}", ha="right", va="bottom", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -51,12 +59,8 @@ def response(spec, run):
         axis.plot(khz, 20 * np.log10(np.abs(ac["v(vbp)"])), color=COLOURS[corner], label=f"{corner}, code {code}")
         axis.plot(khz, 20 * np.log10(np.abs(ac["v(vlp)"])), color=COLOURS[corner], linestyle="--")
     axis.set_xscale("log")
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("gain from vin (dB)")
-    axis.set_title("vbp (solid) and vlp (dashed) at the calibrated code")
     axis.set_ylim(-30, 10)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    label(axis, "frequency (kHz)", "gain from vin (dB)", "vbp (solid) and vlp (dashed) at the calibrated code")
     finish(figure, "response", run)
 
 
@@ -68,11 +72,7 @@ def noise(spec, run):
         axis.plot(table["frequency"] / 1e3, table["onoise_spectrum"] * 1e9, color=COLOURS[corner], label=corner)
     axis.set_xscale("log")
     axis.set_yscale("log")
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("noise at vbp (nV/rtHz)")
-    axis.set_title("output noise at the calibrated code, from .noise")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    label(axis, "frequency (kHz)", "noise at vbp (nV/rtHz)", "output noise at the calibrated code, from .noise")
     finish(figure, "noise", run)
 
 
@@ -83,17 +83,13 @@ def code_table(spec, run):
         rows = np.loadtxt(folder / "code_table.txt", ndmin=2)
         if rows.shape[1] != 2 or rows.shape[0] != 63:
             raise measure.MeasurementError(f"{folder / 'code_table.txt'} does not hold 63 codes")
-        axis.plot(rows[:, 0], rows[:, 1], color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+        axis.plot(rows[:, 0], rows[:, 1] / 1e3, color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
         log = (folder / "command.log").read_text()
         codes = sorted(int(code) for code in re.findall(r"^f0_code(\d+)_khz = ", log, re.M))
         points = [figure_value(log, f"f0_code{code}_khz") for code in codes]
         axis.plot(codes, points, "o", color=COLOURS[corner], markersize=4)
     axis.axhline(1000, color="grey", linewidth=0.8)
-    axis.set_xlabel("code")
-    axis.set_ylabel("f0 (kHz)")
-    axis.set_title("f0 against code: model (lines) and transistors (points)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    label(axis, "code", "f0 (kHz)", "f0 against code: model (lines) and transistors (points)")
     finish(figure, "code_table", run)
 
 
@@ -110,7 +106,7 @@ def calibration(spec, run):
     top.set_title("calibration from enable at tt")
     top.grid(True, alpha=0.3)
     bottom.step(time, code, where="post", color="tab:blue", label="code")
-    bottom.plot(time, table["v(done)"] / vdd * 63, color="tab:red", linewidth=0.8, label="done")
+    bottom.plot(time, table["v(done)"] / vdd * 63, color="tab:red", linewidth=0.8, label="done (high at 63)")
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(0, 66)

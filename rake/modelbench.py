@@ -187,6 +187,7 @@ def residue(folder, paths, temp_c):
     print(f"residue_min_pct = {min(errors):.4f}")
     print(f"residue_max_pct = {max(errors):.4f}")
     print(f"residue_spread_pct = {max(errors) - min(errors):.4f}")
+    print(f"residue_worst_pct = {measure.largest_magnitude(errors):.4f}")
     print(f"offset_max_mv = {1e3 * max(abs(offset) for _, offset in results):.3f}")
     for seed, ((code, error), offset) in zip(SAMPLES, results):
         print(f"sample {seed}: code {code}, f0 {error:+.2f} %, comparator offset {1e3 * offset:+.2f} mV", file=sys.stderr)

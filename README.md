@@ -83,16 +83,17 @@ rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png,
 |---|---|
 | xschem/ | leaf cells: rake_follower, rake_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_highpass, rake_bias |
 | spice/ | rake_core (one follower with its ladder) and rake_analog (every analog block) |
-| rtl/ | rake_cal, the calibration logic, and the one-vector wrapper that ngspice's d_cosim loads |
+| rtl/ | rake_cal, the calibration logic, the one-vector wrapper that ngspice's d_cosim loads, and under rtl/tb/ the self-checking testbench and the reset test |
 | layout/ | the Magic script that draws rake_core from the netlists, its placement plan and the layout picture's generator |
-| benches/ | ngspice decks: follower_loop, buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, and the resonator's calibration, ac, large-signal and overload decks; crossings.toml for the crossing corners |
-| rake/ | measurement code (f0, phase, THD, noise, settling, code read-back, gyrator lead) and the resonator bench |
+| benches/ | ngspice decks: follower_loop, buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, the resonator's calibration, ac, large-signal and overload decks, and the model's block, noise and whole-circuit decks; crossings.toml for the crossing corners |
+| rake/ | measurement code (f0, phase, THD, noise, settling, code read-back, gyrator lead), the resonator bench, the model of errors and noise with its benches, and the logic and flow benches |
+| flow/ | rake_cal's configuration and constraints for the stock OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configurations (rake_tune of kind models, rake_core of kind analog), the locked limits and the pending list |
-| doc/ | design review findings, design failures, the crossings run and the layout picture |
+| doc/ | the datasheet with its plots and their generator, design review findings, design failures, the crossings run and the layout picture |
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with d_cosim and Icarus Verilog's libvvp), xschem, Icarus Verilog, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with d_cosim and Icarus Verilog's libvvp), xschem, Icarus Verilog, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Calibrate the whole circuit at the typical corner and print the code, f0 and lock cycles:
 
@@ -104,6 +105,14 @@ Build everything from source and pass the tests:
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test`, then `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
-Run each block's shortest bench at the crossings of the specification's ranges (outside CI; doc/crossings.rst keeps the last run):
+Put rake_cal through the stock OpenROAD flow into build/flow and print its setup and hold slack at the slow and fast corners and the routing violations:
+
+    make flow
+
+Run each block's shortest bench at the crossings of the specification's ranges (outside CI; doc/crossings.rst keeps the last run, and its missed rows stand in signoff/pending under the crossings configuration's key):
 
     make crossings
+
+Draw the datasheet's plots from the run folders of a whole sign-off run (matplotlib is needed for this alone):
+
+    python3 -m pip install -r doc/requirements.txt && python3 doc/plots.py build/signoff/rake_tune/spec "commit 1234abc"

@@ -19,7 +19,7 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 3b7c1b0, with an empty HOME (the table is that run's spec/table.md for signoff/rake_tune.toml). rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, inductor and inductor_large benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner, with no runaway at 200 mV, and meets f0, noise, gain, swing, start-up and supply at all four corners, f0 over mismatch at tt and ss_hot, and the detector's DC error. THD at ss_hot and over the tt samples, the follower loop's margin on the extracted core, the overload case, the large-signal lead at the slow corners and the comparator delay at the slow corners are still open and stand in signoff/pending.
+The figures below come from `signoff run` on both configurations in a clean clone of commit a1713a5 with an empty HOME (the table is that run's spec/table.md for signoff/rake_tune.toml), and doc/datasheet.rst gives the same run's figures with their minimum, typical and maximum. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner, with no runaway at 200 mV, and meets f0, noise, gain, swing, start-up and supply at all four corners, f0 over mismatch at tt and ss_hot, and the detector's DC error. The model agrees with the transistors on f0 within 0.97 % at eight codes at every corner, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. THD at ss_hot and ss_cold and over the tt samples, the follower loop's margin on the extracted core, the overload case, the large-signal lead at the slow corners and the comparator delay at the slow corners are still missed and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,12 +38,12 @@ The figures below come from the clean-clone run of `.ci/run` on commit 3b7c1b0, 
 | phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 45.294 | deg | ss_cold | 45.294 | 74.488 | met on the schematic |
 | time from enable until every bias current and DC level has settled | at most 6 | 5.971 | us | ss_cold | 2.472 | 5.971 | met on the schematic |
 | supply current at typical, 1.8 V and 27 C | at most 800 | 791.95 | uA | tt | 660.32 | 791.95 | met on the schematic |
-| largest \|model - transistors\| f0 difference over eight codes | at most 3 |  | % |  |  |  | not measured |
-| self-checking logic bench | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing violations of the placed and routed logic | at most 0 |  | violations |  |  |  | not measured |
+| largest \|model - transistors\| f0 difference over eight codes | at most 3 | 0.9725 | % | ss_cold | 0.4271 | 0.9725 | met on the schematic |
+| self-checking logic bench | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners | at least 0 | 797.58 | ns | tt | 797.58 | 797.58 | met |
+| worst hold slack, slow and fast corners | at least 0 | 0.2108 | ns | tt | 0.2108 | 0.2108 | met |
+| routing violations of the placed and routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.595 | deg | tt | 0.74826 | 1.595 | met on the schematic |
 | net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -0.44024 | deg | ss_cold | -0.44024 | 1.3678 | met on the schematic |
 | comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 6.313 | ns | ss_hot | 1.733 | 6.313 | missed on the schematic |
@@ -57,9 +57,9 @@ The figures below come from the clean-clone run of `.ci/run` on commit 3b7c1b0, 
 | net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 2.4678 | deg | ss_cold | 1.55 | 2.4678 | missed on the schematic |
 | 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -228.19 | dBV | tt | -243.15 | -228.19 | met on the schematic |
 
-The calibrated codes are 33 at tt (1005.6 kHz), 56 at ss_hot (997.2 kHz), 49 at ss_cold (1015.9 kHz) and 18 at ff_cold (992.9 kHz), from the same run's resonator bench. The supply current of 792 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 660 uA. Each block receives 5 uA from the bias block.
+The calibrated codes are 33 at tt (1005.6 kHz), 56 at ss_hot (997.2 kHz), 49 at ss_cold (1015.9 kHz) and 18 at ff_cold (992.9 kHz), from the same run's resonator bench. The supply current of 792 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 660 uA. Each block receives 5 uA from the bias block. The model's calibration over six mismatch samples of its block benches leaves f0 between -2.32 % (ff_cold) and +0.11 % (ss_hot) of the clock, from `signoff sim signoff/rake_tune.toml model_residue` at the four corners on commit dc88a46; that row was added after the whole run.
 
-rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 219.07 by 214.26 um). The same run of `signoff run signoff/rake_core.toml` passes DRC and LVS (135 devices, 13 ports), extracts 3085 fF of wiring, and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors), but the follower loop on the extracted core has 47.5 deg of margin at ff_cold and 51.1 deg at tt against 55, from the wiring on the follower's inner nets. The whole CI run took 38 minutes on 8 cores.
+rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 219.07 by 214.26 um). The same run of `signoff run signoff/rake_core.toml` passes DRC and LVS (135 devices, 13 ports), extracts 3085 fF of wiring, and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors), but the follower loop on the extracted core has 47.5 deg of margin at ff_cold and 51.1 deg at tt against 55, from the wiring on the follower's inner nets. Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench and the ladder leg drawn as R by the model's agreement (21.4 to 21.6 % over the four corners in the same run); the nulling-resistor fault stays pending, because follower_pm already fails without it.
 
 ## Ports
 

@@ -137,6 +137,9 @@ signoff/pending under the key of the crossings configuration (for example
 Failures
 --------
 
+The attempts below were run with ``signoff sim`` on copies of commit fd4b28b with only the named
+cell changed, and none of them is in the project.
+
 Follower phase margin
    With the extracted core, both followers miss 55 deg at every crossing. Fast transistors with high
    passives are the worst, 38.3 deg at code 1, and fast transistors at 1.62 V and 125 C read 50.6 deg
@@ -154,13 +157,42 @@ Buffer and vcm driver phase margin
    driver was sought with buffer_loop at the four locked corners and the four crossings. Shorter
    mirror loads (L 1) with 10 pF from the output to vss gave at least 46.2 deg everywhere, but
    took 10.6 uA more at tt, which the supply row does not leave, and settled in 5.99 us in place of
-   4.40 us. Within the present current the best found was 42.6 deg (at cross_ff_hot). The fix still
-   to make is a quiescent current held steady over the corners, by giving the floating source's
-   pfet load more headroom than its 0.16 V at cross_ff_hot.
+   4.40 us. Within the present current the best found was 42.6 deg (at cross_ff_hot).
+
+   Three more attempts followed, each run with buffer_loop at the four locked corners and the four
+   crossings. All three give the floating source's pfet headroom (MP11 at L 0.5, W 126, 14 fingers,
+   and its replica MP9 at L 0.5), which raises MP6's headroom at cross_ff_hot from 0.16 to 0.28 V
+   and holds the output nfet between 53 uA (ss_cold) and 120 uA (cross_ff_hot). Holding the current
+   is not enough by itself, because the passive corners move the compensation too: low R and C lose
+   margin with the 52 pF load and high R and C with the 2 pF load. The first attempt added longer
+   mirrors, longer nulling resistors (L 22) and a plain 85 by 85 um capacitor at the output, and its
+   worst vcm loop read 46.9 deg. The second kept the mirrors and put the nulling resistors at L 28
+   (13.7 kohm) and a damping branch from the output to vss (an 18 pF capacitor, 95 by 95 um, in
+   series with 0.6 kohm of res_high_po). Its worst vcm loop read 51.2 deg, at 2.3 uA more at tt, and
+   supply (791.7 uA calibrating) and start-up (5.971 us at ss_cold) stayed as they were. The third
+   was the second with an 80 by 80 um capacitor, 49.3 deg. With any of them the row still misses at
+   cross_ss_rc_low, where rake_buffer's own loop with its largest load reads 43.8 deg. None was kept,
+   because the buffer must be raised by about 1.2 deg there as well and the whole circuit rerun.
 
 Buffer range
    The incremental gain of rake_buffer falls to 0.9746 at cross_ff_hot. The row is specified at
-   1.62 V and -40 C, and this crossing keeps the supply but runs at 125 C.
+   1.62 V and -40 C, and this crossing keeps the supply but runs at 125 C. The minimum lies at
+   vcm + 70 mV, not at an end of the range. There the output pfet MP11 (low Vt) needs only about
+   0.23 V of source-gate voltage at 125 C, so gp sits 0.23 to 0.26 V below vdd, and the n pair's
+   mirror output MP4 (W 16, L 4), which needs about 0.35 V, is in triode. The loop gain falls to 32
+   against about 94 at ss_cold.
+
+   One attempt was run with buffer_loop at the four crossings and the four locked corners, with
+   only rake_buffer changed: the mirror MP3 and MP4 at W 128 (two fingers, L 4), the n pair at L 2,
+   the pb group (MP0, MP5, MP6, MP7) at L 1, and MP9 and MN7 at W 32 and 10.67 for 20 % more output
+   current (0.94 uA more at tt). gain_min then reads 0.9920 at cross_ff_hot and at least 0.9913 at
+   every crossing, and buffer_range and buffer_pm stay met at the locked corners (0.99246 at ss_cold).
+   It was not kept. At vcm - 400 mV the output error grows from -48 to -59 mV at ss_hot and from -70
+   to -96 mV at cross_ff_hot, which bears on the overload row, the noise rises about 10 % (17.3
+   nV/rtHz at ss_hot against the 15 budgeted), the systematic offset moves from +0.5 to +0.8 mV to
+   -1.4 to -2.2 mV, and each buffer lags 0.06 deg more at 1 MHz. The bottom of the range (MN3's diode
+   voltage and the n-pair tail's headroom) must be mended first, and the inductor, noise and overload
+   benches rerun.
 
 Comparator delay
    Every crossing misses 5 ns, as the slow locked corners do.
@@ -172,6 +204,20 @@ Net lead of the gyrator
    with high passives lead by 3.1 to 3.9 deg at every code. Each figure lies within 0.5 deg of the
    run on commit f8b252b, which had the schematic core and neither the output cascodes' own bias nor
    the high-pass.
+
+   Three attempts changed the lead element alone, each run with the inductor bench at the four
+   crossings and the four locked corners. The first put RLEAD at L 2.25 in series with a triode
+   nfet_01v8 (L 1, W 40, gate at vdd). Its channel sits at vcm, so its gate drive is only vdd/2, and
+   at ss_cold the lead rose to +12 deg; it broke three locked corners. The second put RLEAD at L 4.4
+   in series with a low-Vt nfet (L 0.5, W 24), and the third a low-Vt transmission gate (nfet L 1,
+   W 20; pfet L 0.35, W 8) with RLEAD at L 3.9. Both keep every locked corner inside its window and
+   cut the worst crossing miss from -1.78 to about -0.99 deg (cross_ss_cold, code 58), but every
+   crossing still misses (cross_ss_rc_low -1.47 deg, cross_ff_rc_high 2.58 deg), and the third moves
+   the large-signal lead at ss_cold from 3.55 to 4.55 deg. None was kept. A MOS gated from a rail
+   with its channel at vcm gains about 1.85 times its resistance from tt to ss_hot, where the window
+   wants 1.25, and only about 10 % between ss and ff at 27 C, where the blocks' lag moves about 20 %.
+   Sweeps of the element alone found no rail-gated device that meets both sets of corners, so the
+   fix lies in the blocks' lag itself or in a lead biased from a current that tracks them.
 
 Not run
 -------

@@ -133,7 +133,7 @@ def ladder(code, unit, switch, x_impedance):
     drive = np.zeros(size)
 
     def branch(a, b, ohm):
-        # a or b of None is the driven input (1 V) or AC ground (0 V)
+        # a or b may be "in", the driven input at 1 V, or "ground", AC ground
         g = 1 / ohm
         for node, volts in ((a, b), (b, a)):
             if isinstance(node, int):

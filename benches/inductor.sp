@@ -24,7 +24,7 @@ vr1 r1 0 0
 vr0 r0 0 0
 
 * rake_analog as built, with a current probe between f2 and the tank
-xbias vdd 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp rake_bias
+xbias vdd 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp cal rake_bias
 xvcm vdd 0 ibvcm vcmr vcm rake_vcm
 xtank vdd 0 vin clk cal ready vcm bp vc1 rake_tank
 xb1 vdd 0 ibb1 bp vbp rake_buffer

@@ -8,8 +8,9 @@ rake-tune noise densities for the model: follower, buffer and vcm driver, biased
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+vcal cal 0 0
 iref vdd ibias 10u
-xbias vdd 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp rake_bias
+xbias vdd 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp cal rake_bias
 xvcm vdd 0 ibvcm vcmr vcm rake_vcm
 vhold hold 0 {vdd/2}
 

@@ -25,11 +25,33 @@ vr2 r2 0 0
 vr1 r1 0 0
 vr0 r0 0 0
 
-xip vdd 0 en ibias vin clk cal c5 c4 c3 c2 c1 c0 r5 r4 r3 r2 r1 r0 vbp vlp vcm cmp ready rake_analog
+* rake_analog as built, with a meter in each block's supply; an unused
+* follower output is tied to its own block's meter
+xbias vdd_bias 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp cal rake_bias
+xvcm vdd_vcm 0 ibvcm vcmr vcm rake_vcm
+xtank vdd_tank 0 vin clk cal ready vcm bp vc1 rake_tank
+xb1 vdd_b1 0 ibb1 bp vbp rake_buffer
+xf1 vdd_f1 0 ibf1 vcm vbp vdd_f1 vc1 c5 c4 c3 c2 c1 c0 rake_core
+xb2 vdd_b2 0 ibb2 vc1 vc1b rake_buffer
+xf2 vdd_f2 0 ibf2 vcm vc1b bp 0 r5 r4 r3 r2 r1 r0 rake_core
+xb3 vdd_b3 0 ibb3 vc1 vlp rake_buffer
+xhp vdd_hp 0 ready vcm vbp vbpd rake_highpass
+xcmp vdd_cmp 0 ibcmp cal vcm vbpd cmpn rake_comparator
+xcmpinv cmpn 0 0 vdd_cmp vdd_cmp cmp sky130_fd_sc_hd__inv_1
+vbias vdd vdd_bias 0
+vvcm vdd vdd_vcm 0
+vtank vdd vdd_tank 0
+vb1 vdd vdd_b1 0
+vf1 vdd vdd_f1 0
+vb2 vdd vdd_b2 0
+vf2 vdd vdd_f2 0
+vb3 vdd vdd_b3 0
+vhp vdd vdd_hp 0
+vcmp vdd vdd_cmp 0
 cvbp vbp 0 1p
 cvlp vlp 0 1p
 
-.save i(vdd) v(vbp)
+.save i(vdd) v(vbp) i(vbias) i(vvcm) i(vtank) i(vb1) i(vf1) i(vb2) i(vf2) i(vb3) i(vhp) i(vcmp)
 .control
 tran 5n 40u 0 10n
 
@@ -40,6 +62,16 @@ let running = -1e6*idd_run
 let calibrating = -1e6*idd_cal
 echo "idd_ua = $&running"
 echo "idd_ua = $&calibrating"
+
+* each block's share, running then calibrating
+foreach block bias vcm tank b1 f1 b2 f2 b3 hp cmp
+  meas tran block_run avg i(v$block) from=10u to=20u
+  meas tran block_cal avg i(v$block) from=30u to=40u
+  let share_run = 1e6*block_run
+  let share_cal = 1e6*block_cal
+  echo "idd_{$block}_run_ua = $&share_run"
+  echo "idd_{$block}_cal_ua = $&share_cal"
+end
 
 * 1 MHz at vbp while running, with vin quiet and the clock at the pin. The
 * window is 9 to 19 us, indices 1800 to 3799 of the 5 ns grid, and it ends

@@ -4,7 +4,7 @@
 + vbp vlp vcm cmp ready
 
 * bias, vcm and tank
-xbias vdd vss en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp rake_bias
+xbias vdd vss en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp cal rake_bias
 xvcm vdd vss ibvcm vcmr vcm rake_vcm
 xtank vdd vss vin clk cal ready vcm bp vc1 rake_tank
 

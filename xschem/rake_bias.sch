@@ -17,6 +17,7 @@ C {opin.sym} -300 -2020 0 0 {name=p10 lab=ibb2}
 C {opin.sym} -300 -2000 0 0 {name=p11 lab=ibb3}
 C {opin.sym} -300 -1980 0 0 {name=p12 lab=ibvcm}
 C {opin.sym} -300 -1960 0 0 {name=p13 lab=ibcmp}
+C {ipin.sym} -300 -1940 0 0 {name=p14 lab=cal}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MEP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -246,12 +247,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -70 0 1 {name=l93 lab=ibb3}
 C {lab_pin.sym} 2080 -100 0 0 {name=l94 lab=vbpc}
-C {lab_pin.sym} 2120 -130 0 1 {name=l95 lab=po4}
+C {lab_pin.sym} 2120 -130 0 1 {name=l95 lab=ps4}
 C {lab_pin.sym} 2120 -100 0 1 {name=l96 lab=vdd}
 T {as MPC0} 2145 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -50 0 0 {name=Cw_po4 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2200 -80 0 1 {name=l97 lab=po4}
 C {lab_pin.sym} 2200 -20 0 1 {name=l98 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=MPS4 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -470 0 1 {name=l300 lab=ps4}
+C {lab_pin.sym} 2080 -500 0 0 {name=l301 lab=cal}
+C {lab_pin.sym} 2120 -530 0 1 {name=l302 lab=po4}
+C {lab_pin.sym} 2120 -500 0 1 {name=l303 lab=vdd}
+T {vlp buffer off while calibrating} 2145 -510 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -450 0 0 {name=Cw_ps4 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2200 -480 0 1 {name=l304 lab=ps4}
+C {lab_pin.sym} 2200 -420 0 1 {name=l305 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2350 -200 0 0 {name=MPO5 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

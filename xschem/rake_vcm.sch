@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=vss}
 T {ib diode, long for match} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 L=2 W=4 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 L=2 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l20 lab=nf}
 C {lab_pin.sym} 920 0 0 1 {name=l21 lab=vss}
 T {class ab sink, filtered gate} 860 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB4 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB4 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l22 lab=vbp}
 C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 1220 0 0 1 {name=l25 lab=vss}
-T {pfet stack 5 uA} 1160 60 0 0 0.2 0.2 {}
+T {pfet stack 2.5 uA} 1160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP0 L=2 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1520 30 0 1 {name=l27 lab=pb}
 C {lab_pin.sym} 1480 0 0 0 {name=l28 lab=pb}
 C {lab_pin.sym} 1520 0 0 1 {name=l29 lab=vdd}
 T {pfet diode 5 uA} 1460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP5 L=2 W=16 nf=1 mult=6
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP5 L=2 W=16 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -99,7 +99,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C4 model=cap_mim_m3_1 W=40 L
 C {lab_pin.sym} 900 270 0 0 {name=l46 lab=nf}
 C {lab_pin.sym} 900 330 0 0 {name=l47 lab=vss}
 T {gate filter below 1 MHz} 860 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP7 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP7 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 1220 330 0 1 {name=l49 lab=vbn}
 C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 1220 300 0 1 {name=l51 lab=vdd}
-T {nfet stack 5 uA} 1160 360 0 0 0.2 0.2 {}
+T {nfet stack 2.5 uA} 1160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MN1 L=1 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1820 630 0 1 {name=l89 lab=gn}
 C {lab_pin.sym} 1780 600 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 1820 600 0 1 {name=l91 lab=vdd}
 T {class ab floating source} 1760 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MN6 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MN6 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 2120 630 0 1 {name=l93 lab=xn}
 C {lab_pin.sym} 2080 600 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2120 600 0 1 {name=l95 lab=vss}
 T {replica of MN5} 2060 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN7 L=0.35 W=7.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN7 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 20 870 0 1 {name=l96 lab=xn}
 C {lab_pin.sym} 20 930 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} -20 900 0 0 {name=l98 lab=xn}
 C {lab_pin.sym} 20 900 0 1 {name=l99 lab=vss}
-T {output replica, sets quiescent} -40 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MP9 L=0.35 W=22.5 nf=2 mult=1
+T {output replica, 1/12 at 2.5 uA} -40 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MP9 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 320 870 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} 320 930 0 1 {name=l101 lab=xp}
 C {lab_pin.sym} 280 900 0 0 {name=l102 lab=xp}
 C {lab_pin.sym} 320 900 0 1 {name=l103 lab=vdd}
-T {output replica, sets quiescent} 260 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MP10 L=0.5 W=16 nf=1 mult=1
+T {output replica, 1/12 at 2.5 uA} 260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MP10 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 620 930 0 1 {name=l105 lab=vbp}
 C {lab_pin.sym} 580 900 0 0 {name=l106 lab=vbp}
 C {lab_pin.sym} 620 900 0 1 {name=l107 lab=vdd}
 T {replica of MP8} 560 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 900 0 0 {name=MN8 L=0.35 W=60 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 900 0 0 {name=MN8 L=0.5 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 920 870 0 1 {name=l108 lab=out}
 C {lab_pin.sym} 920 930 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 880 900 0 0 {name=l110 lab=gn}
 C {lab_pin.sym} 920 900 0 1 {name=l111 lab=vss}
-T {quiescent for low output impedance} 860 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MP11 L=0.35 W=180 nf=18 mult=1
+T {12 x MN7, l 0.5 against dibl} 860 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MP11 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -251,26 +251,26 @@ C {lab_pin.sym} 1220 870 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 1220 930 0 1 {name=l113 lab=out}
 C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=gp}
 C {lab_pin.sym} 1220 900 0 1 {name=l115 lab=vdd}
-T {matched to the nfet quiescent} 1160 960 0 0 0.2 0.2 {}
+T {12 x MP9, vsg above mirror headroom} 1160 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 870 0 0 {name=l116 lab=in}
 C {lab_pin.sym} 1500 930 0 0 {name=l117 lab=vss}
 T {pole with divider, filters its noise} 1460 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R1 W=0.69 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R1 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l118 lab=out}
 C {lab_pin.sym} 1800 930 0 0 {name=l119 lab=zn}
 C {lab_pin.sym} 1780 900 0 0 {name=l120 lab=vss}
-T {zero against the largest load} 1760 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 900 0 0 {name=R2 W=0.69 L=16 model=res_high_po spiceprefix=X mult=1}
+T {nulling zero, 28 kohm} 1760 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 900 0 0 {name=R2 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 870 0 0 {name=l121 lab=out}
 C {lab_pin.sym} 2100 930 0 0 {name=l122 lab=zp}
 C {lab_pin.sym} 2080 900 0 0 {name=l123 lab=vss}
-T {zero against the largest load} 2060 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {nulling zero, 28 kohm} 2060 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l124 lab=zn}
 C {lab_pin.sym} 0 1230 0 0 {name=l125 lab=gn}
 T {miller, sets loop bandwidth} -40 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 0 {name=l126 lab=zp}
 C {lab_pin.sym} 300 1230 0 0 {name=l127 lab=gp}
 T {miller, sets loop bandwidth} 260 1260 0 0 0.2 0.2 {}
@@ -331,3 +331,15 @@ C {lab_pin.sym} 900 1830 0 0 {name=l163 lab=vss}
 C {capa.sym} 1200 1800 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 1770 0 0 {name=l164 lab=zp}
 C {lab_pin.sym} 1200 1830 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 1800 0 0 {name=R5 W=1.41 L=1.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1770 0 0 {name=l166 lab=out}
+C {lab_pin.sym} 1500 1830 0 0 {name=l167 lab=dmp}
+C {lab_pin.sym} 1480 1800 0 0 {name=l168 lab=vss}
+T {damping, 0.4 kohm} 1460 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1800 0 0 {name=C6 model=cap_mim_m3_1 W=120 L=120 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1770 0 0 {name=l169 lab=dmp}
+C {lab_pin.sym} 1800 1830 0 0 {name=l170 lab=vss}
+T {29 pF, holds the 2 to 52 pF loads} 1760 1860 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1800 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1770 0 0 {name=l171 lab=dmp}
+C {lab_pin.sym} 2100 1830 0 0 {name=l172 lab=vss}

@@ -2,17 +2,24 @@ follower loop: phase margin, x resistance, current gain and lag of the follower 
 
 .param vcm = {vdd/2}
 
-* c1 with its lead resistor
+* c1 and its lead resistor as rake_tank draws them. The kit's mim capacitor
+* drops MF in ngspice, so each unit is its own instance.
 .subckt c1_load z
-xc z lead sky130_fd_pr__cap_mim_m3_1 W=25.05 L=25.05 MF=10
-xr lead 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.14
+xc0 lead 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9 MF=1
+xc1 lead 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9 MF=1
+xc2 lead 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9 MF=1
+xr lead z 0 sky130_fd_pr__res_high_po W=1.41 L=5.2
 .ends
 
-* tank: 20 pF to ground, 34 kohm to the input
+* tank as rake_tank draws it: 20 pF to ground, 34 kohm to the input
 .subckt tank z vin
-xc z 0 sky130_fd_pr__cap_mim_m3_1 W=31.45 L=31.45 MF=10
-xr z vin 0 sky130_fd_pr__res_high_po W=1.41 L=147
+xc0 z 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+xc1 z 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+xc2 z 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+xc3 z 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+xr z vin 0 sky130_fd_pr__res_high_po W=1.41 L=139.76
 .ends
+
 
 .option klu
 

@@ -137,3 +137,27 @@ def test_renamed_ports_are_the_same_copy():
 def test_a_netlist_without_rake_analog_fails():
     with pytest.raises(ValueError):
         differences("* nothing here\n", (ROOT / COPIES[0]).read_text())
+
+
+# the supply deck meters each block's vdd, and is otherwise rake_analog
+
+def unmetered(text):
+    """The deck with each block's supply meter taken out and its node joined back to vdd."""
+    meters = re.findall(r"^v\w+ vdd (vdd_\w+) 0$", text, re.M)
+    kept = [line for line in text.splitlines() if not re.match(r"^v\w+ vdd vdd_\w+ 0$", line)]
+    text = "\n".join(kept)
+    for node in meters:
+        text = re.sub(rf"\b{node}\b", "vdd", text)
+    return text, meters
+
+
+def test_supply_meters_every_block_and_copies_rake_analog():
+    text, meters = unmetered((ROOT / "benches" / "supply.sp").read_text())
+    _, body = top_level(TOP.read_text())
+    assert len(meters) == len([name for name in body if name != "xcmpinv"])
+    assert differences(TOP.read_text(), text) == ["the copy has 0 current probes in place of one"]
+
+
+def test_an_altered_metered_copy_differs():
+    text = (ROOT / "benches" / "supply.sp").read_text().replace("xb3 vdd_b3 0 ibb3 vc1 vlp", "xb3 vdd_b3 0 ibb3 vbp vlp")
+    assert len(differences(TOP.read_text(), unmetered(text)[0])) > 1

@@ -266,6 +266,9 @@ T {vlp buffer off while calibrating} 2145 -510 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -450 0 0 {name=Cw_ps4 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2200 -480 0 1 {name=l304 lab=ps4}
 C {lab_pin.sym} 2200 -420 0 1 {name=l305 lab=vss}
+C {capa.sym} 2300 -450 0 0 {name=Cw_cal m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2300 -480 0 1 {name=l306 lab=cal}
+C {lab_pin.sym} 2300 -420 0 1 {name=l307 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2350 -200 0 0 {name=MPO5 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -119,7 +119,7 @@ C {lab_pin.sym} 1420 280 0 1 {name=l46 lab=qn}
 C {lab_pin.sym} 1380 250 0 0 {name=l47 lab=vcn}
 C {lab_pin.sym} 1420 250 0 1 {name=l48 lab=vss}
 T {replica of output cascode} 1460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=MFNB1 L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=MFNB1 L=0.5 W=1.34 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1820 220 0 1 {name=l49 lab=vfn1}
 C {lab_pin.sym} 1820 280 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1780 250 0 0 {name=l51 lab=vfn1}
 C {lab_pin.sym} 1820 250 0 1 {name=l52 lab=vss}
-T {l as the output pair, w sets quiescent} 1860 290 0 0 0.2 0.2 {}
+T {l as the output pair, w sets 15 uA quiescent} 1860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 250 0 0 {name=MFNB2 L=0.35 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ C {lab_pin.sym} 2220 280 0 1 {name=l54 lab=vfn1}
 C {lab_pin.sym} 2180 250 0 0 {name=l55 lab=vfn}
 C {lab_pin.sym} 2220 250 0 1 {name=l56 lab=vss}
 T {replica of class-ab nmos} 2260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 250 0 0 {name=MFPB1 L=0.5 W=12.6 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 250 0 0 {name=MFPB1 L=0.5 W=14 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 2620 220 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2620 280 0 1 {name=l58 lab=vfp1}
 C {lab_pin.sym} 2580 250 0 0 {name=l59 lab=vfp1}
 C {lab_pin.sym} 2620 250 0 1 {name=l60 lab=vdd}
-T {l as the output pair, w sets quiescent} 2660 290 0 0 0.2 0.2 {}
+T {l as the output pair, w sets 15 uA quiescent} 2660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 250 0 0 {name=MFPB2 L=0.35 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -335,7 +335,7 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1780 1000 0 0 {name=l144 lab=bl}
 C {lab_pin.sym} 1820 1000 0 1 {name=l145 lab=vss}
 T {w: 5 uA mirror} 1860 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=MPO L=0.5 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=MPO L=0.5 W=42 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 2220 970 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 2220 1030 0 1 {name=l147 lab=po}
 C {lab_pin.sym} 2180 1000 0 0 {name=l148 lab=a}
 C {lab_pin.sym} 2220 1000 0 1 {name=l149 lab=vdd}
-T {45 uA peak, area for copy match} 2260 1040 0 0 0.2 0.2 {}
+T {w: vdsat under the cascode at 45 uA peaks} 2260 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1000 0 0 {name=MPCO L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -353,7 +353,7 @@ C {lab_pin.sym} 2620 1030 0 1 {name=l151 lab=x}
 C {lab_pin.sym} 2580 1000 0 0 {name=l152 lab=vcpo}
 C {lab_pin.sym} 2620 1000 0 1 {name=l153 lab=vdd}
 T {l 1 um for z resistance} 2660 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1000 0 0 {name=MNO L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1000 0 0 {name=MNO L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 3020 970 0 1 {name=l154 lab=no}
 C {lab_pin.sym} 3020 1030 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2980 1000 0 0 {name=l156 lab=b}
 C {lab_pin.sym} 3020 1000 0 1 {name=l157 lab=vss}
-T {45 uA peak, area for copy match} 3060 1040 0 0 0.2 0.2 {}
+T {w: gm as MPO at 15 uA} 3060 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1250 0 0 {name=MNCO L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -371,7 +371,7 @@ C {lab_pin.sym} 220 1280 0 1 {name=l159 lab=no}
 C {lab_pin.sym} 180 1250 0 0 {name=l160 lab=vcn}
 C {lab_pin.sym} 220 1250 0 1 {name=l161 lab=vss}
 T {l 1 um for z resistance} 260 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=MPZ L=0.5 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=MPZ L=0.5 W=42 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 620 1220 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 620 1280 0 1 {name=l163 lab=pz}
 C {lab_pin.sym} 580 1250 0 0 {name=l164 lab=a}
 C {lab_pin.sym} 620 1250 0 1 {name=l165 lab=vdd}
-T {45 uA peak, area for copy match} 660 1290 0 0 0.2 0.2 {}
+T {as MPO, for copy match} 660 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1250 0 0 {name=MPCZ L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1020 1280 0 1 {name=l167 lab=zp}
 C {lab_pin.sym} 980 1250 0 0 {name=l168 lab=vcpo}
 C {lab_pin.sym} 1020 1250 0 1 {name=l169 lab=vdd}
 T {l 1 um for z resistance} 1060 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1250 0 0 {name=MNZ L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1250 0 0 {name=MNZ L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -397,7 +397,7 @@ C {lab_pin.sym} 1420 1220 0 1 {name=l170 lab=nz}
 C {lab_pin.sym} 1420 1280 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1380 1250 0 0 {name=l172 lab=b}
 C {lab_pin.sym} 1420 1250 0 1 {name=l173 lab=vss}
-T {45 uA peak, area for copy match} 1460 1290 0 0 0.2 0.2 {}
+T {as MNO, for copy match} 1460 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1250 0 0 {name=MNCZ L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -407,7 +407,7 @@ C {lab_pin.sym} 1820 1280 0 1 {name=l175 lab=nz}
 C {lab_pin.sym} 1780 1250 0 0 {name=l176 lab=vcn}
 C {lab_pin.sym} 1820 1250 0 1 {name=l177 lab=vss}
 T {l 1 um for z resistance} 1860 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1250 0 0 {name=MPM L=0.5 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1250 0 0 {name=MPM L=0.5 W=42 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -415,7 +415,7 @@ C {lab_pin.sym} 2220 1220 0 1 {name=l178 lab=vdd}
 C {lab_pin.sym} 2220 1280 0 1 {name=l179 lab=pm}
 C {lab_pin.sym} 2180 1250 0 0 {name=l180 lab=a}
 C {lab_pin.sym} 2220 1250 0 1 {name=l181 lab=vdd}
-T {45 uA peak, area for copy match} 2260 1290 0 0 0.2 0.2 {}
+T {as MPO, for copy match} 2260 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1250 0 0 {name=MPCM L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -425,7 +425,7 @@ C {lab_pin.sym} 2620 1280 0 1 {name=l183 lab=dn}
 C {lab_pin.sym} 2580 1250 0 0 {name=l184 lab=vcpo}
 C {lab_pin.sym} 2620 1250 0 1 {name=l185 lab=vdd}
 T {l 1 um for z resistance} 2660 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1250 0 0 {name=MNM L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1250 0 0 {name=MNM L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -433,7 +433,7 @@ C {lab_pin.sym} 3020 1220 0 1 {name=l186 lab=nm}
 C {lab_pin.sym} 3020 1280 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 2980 1250 0 0 {name=l188 lab=b}
 C {lab_pin.sym} 3020 1250 0 1 {name=l189 lab=vss}
-T {45 uA peak, area for copy match} 3060 1290 0 0 0.2 0.2 {}
+T {as MNO, for copy match} 3060 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1500 0 0 {name=MNCM L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -443,15 +443,15 @@ C {lab_pin.sym} 220 1530 0 1 {name=l191 lab=nm}
 C {lab_pin.sym} 180 1500 0 0 {name=l192 lab=vcn}
 C {lab_pin.sym} 220 1500 0 1 {name=l193 lab=vss}
 T {l 1 um for z resistance} 260 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MND L=2.4 W=9.6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=MND L=1 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l194 lab=nd}
 C {lab_pin.sym} 620 1530 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 580 1500 0 0 {name=l196 lab=dn}
 C {lab_pin.sym} 620 1500 0 1 {name=l197 lab=vss}
-T {area: flicker noise into zn} 660 1540 0 0 0.2 0.2 {}
+T {lvt, a third of MPD: like mirrors, headroom under zn} 660 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=MNDC L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -461,10 +461,10 @@ C {lab_pin.sym} 1020 1530 0 1 {name=l199 lab=nd}
 C {lab_pin.sym} 980 1500 0 0 {name=l200 lab=vcn}
 C {lab_pin.sym} 1020 1500 0 1 {name=l201 lab=vss}
 T {low-voltage cascode, 40 uA range} 1060 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MNE L=2.4 W=9.6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1500 0 0 {name=MNE L=1 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 1 {name=l202 lab=ne}
 C {lab_pin.sym} 1420 1530 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1380 1500 0 0 {name=l204 lab=dn}
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1820 1530 0 1 {name=l207 lab=ne}
 C {lab_pin.sym} 1780 1500 0 0 {name=l208 lab=vcn}
 C {lab_pin.sym} 1820 1500 0 1 {name=l209 lab=vss}
 T {l 1 um for z resistance} 1860 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1500 0 0 {name=MPD L=0.5 W=18 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1500 0 0 {name=MPD L=1 W=36 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -487,7 +487,7 @@ C {lab_pin.sym} 2220 1470 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 2220 1530 0 1 {name=l211 lab=pd}
 C {lab_pin.sym} 2180 1500 0 0 {name=l212 lab=dp}
 C {lab_pin.sym} 2220 1500 0 1 {name=l213 lab=vdd}
-T {l: zn mirror match} 2260 1540 0 0 0.2 0.2 {}
+T {l 1 um: like MND, moderate inversion at the peaks} 2260 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1500 0 0 {name=MPDC L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -497,7 +497,7 @@ C {lab_pin.sym} 2620 1530 0 1 {name=l215 lab=dp}
 C {lab_pin.sym} 2580 1500 0 0 {name=l216 lab=vcpo}
 C {lab_pin.sym} 2620 1500 0 1 {name=l217 lab=vdd}
 T {low-voltage cascode, 40 uA range} 2660 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1500 0 0 {name=MPE L=0.5 W=18 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1500 0 0 {name=MPE L=1 W=36 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -505,7 +505,7 @@ C {lab_pin.sym} 3020 1470 0 1 {name=l218 lab=vdd}
 C {lab_pin.sym} 3020 1530 0 1 {name=l219 lab=pe}
 C {lab_pin.sym} 2980 1500 0 0 {name=l220 lab=dp}
 C {lab_pin.sym} 3020 1500 0 1 {name=l221 lab=vdd}
-T {l: zn mirror match} 3060 1540 0 0 0.2 0.2 {}
+T {matched to MPD} 3060 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1750 0 0 {name=MPEC L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -520,19 +520,19 @@ C {lab_pin.sym} 600 1720 0 0 {name=l226 lab=a}
 C {lab_pin.sym} 600 1780 0 0 {name=l227 lab=ra}
 C {lab_pin.sym} 580 1750 0 0 {name=l228 lab=vss}
 T {second zero below crossover} 660 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1750 0 0 {name=CC1 model=cap_mim_m3_1 W=46.3 L=46.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1750 0 0 {name=CC1 model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1720 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 1000 1780 0 0 {name=l230 lab=ra}
-T {second integrator, sets x impedance} 1060 1690 0 0 0.2 0.2 {}
+T {second integrator, sets margin and x impedance} 1060 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 1750 0 0 {name=RZ2 W=0.69 L=9.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1720 0 0 {name=l231 lab=b}
 C {lab_pin.sym} 1400 1780 0 0 {name=l232 lab=rb}
 C {lab_pin.sym} 1380 1750 0 0 {name=l233 lab=vss}
 T {second zero below crossover} 1460 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1750 0 0 {name=CC2 model=cap_mim_m3_1 W=46.3 L=46.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1750 0 0 {name=CC2 model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1720 0 0 {name=l234 lab=rb}
 C {lab_pin.sym} 1800 1780 0 0 {name=l235 lab=vss}
-T {second integrator, sets x resistance} 1860 1690 0 0 0.2 0.2 {}
+T {second integrator, sets margin and x impedance} 1860 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MB2B L=1.2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -560,3 +560,12 @@ C {lab_pin.sym} 820 3330 0 1 {name=l329 lab=vcpo}
 C {lab_pin.sym} 780 3300 0 0 {name=l330 lab=vcpo}
 C {lab_pin.sym} 820 3300 0 1 {name=l331 lab=vdd}
 T {replica of output cascode, half width at half current} 860 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1750 0 0 {name=RCX W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1720 0 0 {name=l332 lab=x}
+C {lab_pin.sym} 2200 1780 0 0 {name=l333 lab=cxr}
+C {lab_pin.sym} 2180 1750 0 0 {name=l334 lab=vss}
+T {zero above the x pole, 3 kohm} 2260 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1750 0 0 {name=CX model=cap_mim_m3_1 W=44.7 L=44.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1720 0 0 {name=l335 lab=cxr}
+C {lab_pin.sym} 2600 1780 0 0 {name=l336 lab=vss}
+T {x capacitance: crossover held over the codes} 2660 1690 0 0 0.2 0.2 {}

@@ -35,7 +35,7 @@ rvcm_f1c1on vcms_f1c1on vcm_f1c1on 10
 vinj_f1c1on vcm_f1c1on vp_f1c1on 0 ac 0
 vdrv_f1c1on drv_f1c1on 0 {vcm}
 rdrv_f1c1on drv_f1c1on in_f1c1on 20
-xdut_f1c1on vdd 0 ib_f1c1on vp_f1c1on in_f1c1on vdd zn_f1c1on 0 0 0 0 0 vdd rake_core
+xdut_f1c1on vdd 0 ib_f1c1on vp_f1c1on in_f1c1on vdd zn_f1c1on 0 0 0 0 0 vdd xdut_f1c1on_zpvdd xdut_f1c1on_zpvss vdd 0 rake_core
 viz_f1c1on zn_f1c1on zl_f1c1on 0
 xc1_f1c1on zl_f1c1on c1_load
 lhold_f1c1on zl_f1c1on hold 1k
@@ -44,7 +44,7 @@ rvcm_f1c1off vcms_f1c1off vcm_f1c1off 10
 vinj_f1c1off vcm_f1c1off vp_f1c1off 0 ac 0
 vdrv_f1c1off drv_f1c1off 0 {vcm}
 rdrv_f1c1off drv_f1c1off in_f1c1off 20
-xdut_f1c1off vdd 0 0 vp_f1c1off in_f1c1off vdd zn_f1c1off 0 0 0 0 0 vdd rake_core
+xdut_f1c1off vdd 0 0 vp_f1c1off in_f1c1off vdd zn_f1c1off 0 0 0 0 0 vdd xdut_f1c1off_zpvdd xdut_f1c1off_zpvss vdd 0 rake_core
 viz_f1c1off zn_f1c1off zl_f1c1off 0
 xc1_f1c1off zl_f1c1off c1_load
 lhold_f1c1off zl_f1c1off hold 1k
@@ -56,7 +56,7 @@ rvcm_f1c32on vcms_f1c32on vcm_f1c32on 10
 vinj_f1c32on vcm_f1c32on vp_f1c32on 0 ac 0
 vdrv_f1c32on drv_f1c32on 0 {vcm}
 rdrv_f1c32on drv_f1c32on in_f1c32on 20
-xdut_f1c32on vdd 0 ib_f1c32on vp_f1c32on in_f1c32on vdd zn_f1c32on vdd 0 0 0 0 0 rake_core
+xdut_f1c32on vdd 0 ib_f1c32on vp_f1c32on in_f1c32on vdd zn_f1c32on vdd 0 0 0 0 0 xdut_f1c32on_zpvdd xdut_f1c32on_zpvss vdd 0 rake_core
 viz_f1c32on zn_f1c32on zl_f1c32on 0
 xc1_f1c32on zl_f1c32on c1_load
 lhold_f1c32on zl_f1c32on hold 1k
@@ -65,7 +65,7 @@ rvcm_f1c32off vcms_f1c32off vcm_f1c32off 10
 vinj_f1c32off vcm_f1c32off vp_f1c32off 0 ac 0
 vdrv_f1c32off drv_f1c32off 0 {vcm}
 rdrv_f1c32off drv_f1c32off in_f1c32off 20
-xdut_f1c32off vdd 0 0 vp_f1c32off in_f1c32off vdd zn_f1c32off vdd 0 0 0 0 0 rake_core
+xdut_f1c32off vdd 0 0 vp_f1c32off in_f1c32off vdd zn_f1c32off vdd 0 0 0 0 0 xdut_f1c32off_zpvdd xdut_f1c32off_zpvss vdd 0 rake_core
 viz_f1c32off zn_f1c32off zl_f1c32off 0
 xc1_f1c32off zl_f1c32off c1_load
 lhold_f1c32off zl_f1c32off hold 1k
@@ -77,7 +77,7 @@ rvcm_f1c63on vcms_f1c63on vcm_f1c63on 10
 vinj_f1c63on vcm_f1c63on vp_f1c63on 0 ac 0
 vdrv_f1c63on drv_f1c63on 0 {vcm}
 rdrv_f1c63on drv_f1c63on in_f1c63on 20
-xdut_f1c63on vdd 0 ib_f1c63on vp_f1c63on in_f1c63on vdd zn_f1c63on vdd vdd vdd vdd vdd vdd rake_core
+xdut_f1c63on vdd 0 ib_f1c63on vp_f1c63on in_f1c63on vdd zn_f1c63on vdd vdd vdd vdd vdd vdd xdut_f1c63on_zpvdd xdut_f1c63on_zpvss vdd 0 rake_core
 viz_f1c63on zn_f1c63on zl_f1c63on 0
 xc1_f1c63on zl_f1c63on c1_load
 lhold_f1c63on zl_f1c63on hold 1k
@@ -86,7 +86,7 @@ rvcm_f1c63off vcms_f1c63off vcm_f1c63off 10
 vinj_f1c63off vcm_f1c63off vp_f1c63off 0 ac 0
 vdrv_f1c63off drv_f1c63off 0 {vcm}
 rdrv_f1c63off drv_f1c63off in_f1c63off 20
-xdut_f1c63off vdd 0 0 vp_f1c63off in_f1c63off vdd zn_f1c63off vdd vdd vdd vdd vdd vdd rake_core
+xdut_f1c63off vdd 0 0 vp_f1c63off in_f1c63off vdd zn_f1c63off vdd vdd vdd vdd vdd vdd xdut_f1c63off_zpvdd xdut_f1c63off_zpvss vdd 0 rake_core
 viz_f1c63off zn_f1c63off zl_f1c63off 0
 xc1_f1c63off zl_f1c63off c1_load
 lhold_f1c63off zl_f1c63off hold 1k
@@ -98,7 +98,7 @@ rvcm_f2c1on vcms_f2c1on vcm_f2c1on 10
 vinj_f2c1on vcm_f2c1on vp_f2c1on 0 ac 0
 vdrv_f2c1on drv_f2c1on 0 {vcm}
 rdrv_f2c1on drv_f2c1on in_f2c1on 20
-xdut_f2c1on vdd 0 ib_f2c1on vp_f2c1on in_f2c1on zp_f2c1on 0 0 0 0 0 0 vdd rake_core
+xdut_f2c1on vdd 0 ib_f2c1on vp_f2c1on in_f2c1on zp_f2c1on 0 0 0 0 0 0 vdd vdd 0 xdut_f2c1on_znvdd xdut_f2c1on_znvss rake_core
 viz_f2c1on zp_f2c1on zl_f2c1on 0
 xtank_f2c1on zl_f2c1on hold tank
 vvcm_f2c1off vcms_f2c1off 0 {vcm}
@@ -106,7 +106,7 @@ rvcm_f2c1off vcms_f2c1off vcm_f2c1off 10
 vinj_f2c1off vcm_f2c1off vp_f2c1off 0 ac 0
 vdrv_f2c1off drv_f2c1off 0 {vcm}
 rdrv_f2c1off drv_f2c1off in_f2c1off 20
-xdut_f2c1off vdd 0 0 vp_f2c1off in_f2c1off zp_f2c1off 0 0 0 0 0 0 vdd rake_core
+xdut_f2c1off vdd 0 0 vp_f2c1off in_f2c1off zp_f2c1off 0 0 0 0 0 0 vdd vdd 0 xdut_f2c1off_znvdd xdut_f2c1off_znvss rake_core
 viz_f2c1off zp_f2c1off zl_f2c1off 0
 xtank_f2c1off zl_f2c1off hold tank
 
@@ -117,7 +117,7 @@ rvcm_f2c32on vcms_f2c32on vcm_f2c32on 10
 vinj_f2c32on vcm_f2c32on vp_f2c32on 0 ac 0
 vdrv_f2c32on drv_f2c32on 0 {vcm}
 rdrv_f2c32on drv_f2c32on in_f2c32on 20
-xdut_f2c32on vdd 0 ib_f2c32on vp_f2c32on in_f2c32on zp_f2c32on 0 vdd 0 0 0 0 0 rake_core
+xdut_f2c32on vdd 0 ib_f2c32on vp_f2c32on in_f2c32on zp_f2c32on 0 vdd 0 0 0 0 0 vdd 0 xdut_f2c32on_znvdd xdut_f2c32on_znvss rake_core
 viz_f2c32on zp_f2c32on zl_f2c32on 0
 xtank_f2c32on zl_f2c32on hold tank
 vvcm_f2c32off vcms_f2c32off 0 {vcm}
@@ -125,7 +125,7 @@ rvcm_f2c32off vcms_f2c32off vcm_f2c32off 10
 vinj_f2c32off vcm_f2c32off vp_f2c32off 0 ac 0
 vdrv_f2c32off drv_f2c32off 0 {vcm}
 rdrv_f2c32off drv_f2c32off in_f2c32off 20
-xdut_f2c32off vdd 0 0 vp_f2c32off in_f2c32off zp_f2c32off 0 vdd 0 0 0 0 0 rake_core
+xdut_f2c32off vdd 0 0 vp_f2c32off in_f2c32off zp_f2c32off 0 vdd 0 0 0 0 0 vdd 0 xdut_f2c32off_znvdd xdut_f2c32off_znvss rake_core
 viz_f2c32off zp_f2c32off zl_f2c32off 0
 xtank_f2c32off zl_f2c32off hold tank
 
@@ -136,7 +136,7 @@ rvcm_f2c63on vcms_f2c63on vcm_f2c63on 10
 vinj_f2c63on vcm_f2c63on vp_f2c63on 0 ac 0
 vdrv_f2c63on drv_f2c63on 0 {vcm}
 rdrv_f2c63on drv_f2c63on in_f2c63on 20
-xdut_f2c63on vdd 0 ib_f2c63on vp_f2c63on in_f2c63on zp_f2c63on 0 vdd vdd vdd vdd vdd vdd rake_core
+xdut_f2c63on vdd 0 ib_f2c63on vp_f2c63on in_f2c63on zp_f2c63on 0 vdd vdd vdd vdd vdd vdd vdd 0 xdut_f2c63on_znvdd xdut_f2c63on_znvss rake_core
 viz_f2c63on zp_f2c63on zl_f2c63on 0
 xtank_f2c63on zl_f2c63on hold tank
 vvcm_f2c63off vcms_f2c63off 0 {vcm}
@@ -144,7 +144,7 @@ rvcm_f2c63off vcms_f2c63off vcm_f2c63off 10
 vinj_f2c63off vcm_f2c63off vp_f2c63off 0 ac 0
 vdrv_f2c63off drv_f2c63off 0 {vcm}
 rdrv_f2c63off drv_f2c63off in_f2c63off 20
-xdut_f2c63off vdd 0 0 vp_f2c63off in_f2c63off zp_f2c63off 0 vdd vdd vdd vdd vdd vdd rake_core
+xdut_f2c63off vdd 0 0 vp_f2c63off in_f2c63off zp_f2c63off 0 vdd vdd vdd vdd vdd vdd vdd 0 xdut_f2c63off_znvdd xdut_f2c63off_znvss rake_core
 viz_f2c63off zp_f2c63off zl_f2c63off 0
 xtank_f2c63off zl_f2c63off hold tank
 

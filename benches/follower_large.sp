@@ -41,7 +41,7 @@ vc3 c3 0 0
 vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
-xf1 vdd 0 ib1 vcm in1 vdd z1 c5 c4 c3 c2 c1 c0 rake_core
+xf1 vdd 0 ib1 vcm in1 vdd z1 c5 c4 c3 c2 c1 c0 xf1_zpvdd xf1_zpvss vdd 0 rake_core
 viz1 z1 zl1 0
 xc1 zl1 c1_load
 lhold1 zl1 hold 1k
@@ -49,7 +49,7 @@ lhold1 zl1 hold 1k
 * f2: v_c1 through ladder 2 at range 32, zp into the tank, zn at vss
 iib2 vdd ib2 5u
 rdrv2 drv2 in2 20
-xf2 vdd 0 ib2 vcm in2 z2 0 vdd 0 0 0 0 0 rake_core
+xf2 vdd 0 ib2 vcm in2 z2 0 vdd 0 0 0 0 0 vdd 0 xf2_znvdd xf2_znvss rake_core
 viz2 z2 zl2 0
 xtank zl2 hold tank
 

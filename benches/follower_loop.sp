@@ -40,7 +40,7 @@ rvcm_f1c1on vcms_f1c1on vcm_f1c1on 10
 vinj_f1c1on vcm_f1c1on vp_f1c1on 0 ac 0
 vdrv_f1c1on drv_f1c1on 0 {vcm}
 rdrv_f1c1on drv_f1c1on in_f1c1on 20
-xdut_f1c1on vdd 0 ib_f1c1on vp_f1c1on in_f1c1on vdd z_f1c1on 0 0 0 0 0 vdd rake_core
+xdut_f1c1on vdd 0 ib_f1c1on vp_f1c1on in_f1c1on vdd z_f1c1on 0 0 0 0 0 vdd xdut_f1c1on_zpvdd xdut_f1c1on_zpvss vdd 0 rake_core
 viz_f1c1on z_f1c1on zl_f1c1on 0
 xc1_f1c1on zl_f1c1on c1_load
 lhold_f1c1on zl_f1c1on hold 1k
@@ -50,7 +50,7 @@ rvcm_f1c1off vcms_f1c1off vcm_f1c1off 10
 vinj_f1c1off vcm_f1c1off vp_f1c1off 0 ac 0
 vdrv_f1c1off drv_f1c1off 0 {vcm}
 rdrv_f1c1off drv_f1c1off in_f1c1off 20
-xdut_f1c1off vdd 0 0 vp_f1c1off in_f1c1off vdd z_f1c1off 0 0 0 0 0 vdd rake_core
+xdut_f1c1off vdd 0 0 vp_f1c1off in_f1c1off vdd z_f1c1off 0 0 0 0 0 vdd xdut_f1c1off_zpvdd xdut_f1c1off_zpvss vdd 0 rake_core
 viz_f1c1off z_f1c1off zl_f1c1off 0
 xc1_f1c1off zl_f1c1off c1_load
 lhold_f1c1off zl_f1c1off hold 1k
@@ -62,7 +62,7 @@ rvcm_f1c32on vcms_f1c32on vcm_f1c32on 10
 vinj_f1c32on vcm_f1c32on vp_f1c32on 0 ac 0
 vdrv_f1c32on drv_f1c32on 0 {vcm}
 rdrv_f1c32on drv_f1c32on in_f1c32on 20
-xdut_f1c32on vdd 0 ib_f1c32on vp_f1c32on in_f1c32on vdd z_f1c32on vdd 0 0 0 0 0 rake_core
+xdut_f1c32on vdd 0 ib_f1c32on vp_f1c32on in_f1c32on vdd z_f1c32on vdd 0 0 0 0 0 xdut_f1c32on_zpvdd xdut_f1c32on_zpvss vdd 0 rake_core
 viz_f1c32on z_f1c32on zl_f1c32on 0
 xc1_f1c32on zl_f1c32on c1_load
 lhold_f1c32on zl_f1c32on hold 1k
@@ -72,7 +72,7 @@ rvcm_f1c32off vcms_f1c32off vcm_f1c32off 10
 vinj_f1c32off vcm_f1c32off vp_f1c32off 0 ac 0
 vdrv_f1c32off drv_f1c32off 0 {vcm}
 rdrv_f1c32off drv_f1c32off in_f1c32off 20
-xdut_f1c32off vdd 0 0 vp_f1c32off in_f1c32off vdd z_f1c32off vdd 0 0 0 0 0 rake_core
+xdut_f1c32off vdd 0 0 vp_f1c32off in_f1c32off vdd z_f1c32off vdd 0 0 0 0 0 xdut_f1c32off_zpvdd xdut_f1c32off_zpvss vdd 0 rake_core
 viz_f1c32off z_f1c32off zl_f1c32off 0
 xc1_f1c32off zl_f1c32off c1_load
 lhold_f1c32off zl_f1c32off hold 1k
@@ -84,7 +84,7 @@ rvcm_f1c63on vcms_f1c63on vcm_f1c63on 10
 vinj_f1c63on vcm_f1c63on vp_f1c63on 0 ac 0
 vdrv_f1c63on drv_f1c63on 0 {vcm}
 rdrv_f1c63on drv_f1c63on in_f1c63on 20
-xdut_f1c63on vdd 0 ib_f1c63on vp_f1c63on in_f1c63on vdd z_f1c63on vdd vdd vdd vdd vdd vdd rake_core
+xdut_f1c63on vdd 0 ib_f1c63on vp_f1c63on in_f1c63on vdd z_f1c63on vdd vdd vdd vdd vdd vdd xdut_f1c63on_zpvdd xdut_f1c63on_zpvss vdd 0 rake_core
 viz_f1c63on z_f1c63on zl_f1c63on 0
 xc1_f1c63on zl_f1c63on c1_load
 lhold_f1c63on zl_f1c63on hold 1k
@@ -94,7 +94,7 @@ rvcm_f1c63off vcms_f1c63off vcm_f1c63off 10
 vinj_f1c63off vcm_f1c63off vp_f1c63off 0 ac 0
 vdrv_f1c63off drv_f1c63off 0 {vcm}
 rdrv_f1c63off drv_f1c63off in_f1c63off 20
-xdut_f1c63off vdd 0 0 vp_f1c63off in_f1c63off vdd z_f1c63off vdd vdd vdd vdd vdd vdd rake_core
+xdut_f1c63off vdd 0 0 vp_f1c63off in_f1c63off vdd z_f1c63off vdd vdd vdd vdd vdd vdd xdut_f1c63off_zpvdd xdut_f1c63off_zpvss vdd 0 rake_core
 viz_f1c63off z_f1c63off zl_f1c63off 0
 xc1_f1c63off zl_f1c63off c1_load
 lhold_f1c63off zl_f1c63off hold 1k
@@ -106,7 +106,7 @@ rvcm_f2c1on vcms_f2c1on vcm_f2c1on 10
 vinj_f2c1on vcm_f2c1on vp_f2c1on 0 ac 0
 vdrv_f2c1on drv_f2c1on 0 {vcm}
 rdrv_f2c1on drv_f2c1on in_f2c1on 20
-xdut_f2c1on vdd 0 ib_f2c1on vp_f2c1on in_f2c1on z_f2c1on 0 0 0 0 0 0 vdd rake_core
+xdut_f2c1on vdd 0 ib_f2c1on vp_f2c1on in_f2c1on z_f2c1on 0 0 0 0 0 0 vdd vdd 0 xdut_f2c1on_znvdd xdut_f2c1on_znvss rake_core
 viz_f2c1on z_f2c1on zl_f2c1on 0
 xtank_f2c1on zl_f2c1on hold tank
 itest_f2c1on 0 xdut_f2c1on.x dc 0 ac 0
@@ -115,7 +115,7 @@ rvcm_f2c1off vcms_f2c1off vcm_f2c1off 10
 vinj_f2c1off vcm_f2c1off vp_f2c1off 0 ac 0
 vdrv_f2c1off drv_f2c1off 0 {vcm}
 rdrv_f2c1off drv_f2c1off in_f2c1off 20
-xdut_f2c1off vdd 0 0 vp_f2c1off in_f2c1off z_f2c1off 0 0 0 0 0 0 vdd rake_core
+xdut_f2c1off vdd 0 0 vp_f2c1off in_f2c1off z_f2c1off 0 0 0 0 0 0 vdd vdd 0 xdut_f2c1off_znvdd xdut_f2c1off_znvss rake_core
 viz_f2c1off z_f2c1off zl_f2c1off 0
 xtank_f2c1off zl_f2c1off hold tank
 
@@ -127,7 +127,7 @@ rvcm_f2c32on vcms_f2c32on vcm_f2c32on 10
 vinj_f2c32on vcm_f2c32on vp_f2c32on 0 ac 0
 vdrv_f2c32on drv_f2c32on 0 {vcm}
 rdrv_f2c32on drv_f2c32on in_f2c32on 20
-xdut_f2c32on vdd_f2c32on 0 ib_f2c32on vp_f2c32on in_f2c32on z_f2c32on 0 vdd 0 0 0 0 0 rake_core
+xdut_f2c32on vdd_f2c32on 0 ib_f2c32on vp_f2c32on in_f2c32on z_f2c32on 0 vdd 0 0 0 0 0 vdd_f2c32on 0 xdut_f2c32on_znvdd xdut_f2c32on_znvss rake_core
 viz_f2c32on z_f2c32on zl_f2c32on 0
 xtank_f2c32on zl_f2c32on hold tank
 itest_f2c32on 0 xdut_f2c32on.x dc 0 ac 0
@@ -137,7 +137,7 @@ rvcm_f2c32off vcms_f2c32off vcm_f2c32off 10
 vinj_f2c32off vcm_f2c32off vp_f2c32off 0 ac 0
 vdrv_f2c32off drv_f2c32off 0 {vcm}
 rdrv_f2c32off drv_f2c32off in_f2c32off 20
-xdut_f2c32off vdd_f2c32off 0 0 vp_f2c32off in_f2c32off z_f2c32off 0 vdd 0 0 0 0 0 rake_core
+xdut_f2c32off vdd_f2c32off 0 0 vp_f2c32off in_f2c32off z_f2c32off 0 vdd 0 0 0 0 0 vdd_f2c32off 0 xdut_f2c32off_znvdd xdut_f2c32off_znvss rake_core
 viz_f2c32off z_f2c32off zl_f2c32off 0
 xtank_f2c32off zl_f2c32off hold tank
 
@@ -148,7 +148,7 @@ rvcm_f2c63on vcms_f2c63on vcm_f2c63on 10
 vinj_f2c63on vcm_f2c63on vp_f2c63on 0 ac 0
 vdrv_f2c63on drv_f2c63on 0 {vcm}
 rdrv_f2c63on drv_f2c63on in_f2c63on 20
-xdut_f2c63on vdd 0 ib_f2c63on vp_f2c63on in_f2c63on z_f2c63on 0 vdd vdd vdd vdd vdd vdd rake_core
+xdut_f2c63on vdd 0 ib_f2c63on vp_f2c63on in_f2c63on z_f2c63on 0 vdd vdd vdd vdd vdd vdd vdd 0 xdut_f2c63on_znvdd xdut_f2c63on_znvss rake_core
 viz_f2c63on z_f2c63on zl_f2c63on 0
 xtank_f2c63on zl_f2c63on hold tank
 itest_f2c63on 0 xdut_f2c63on.x dc 0 ac 0
@@ -157,7 +157,7 @@ rvcm_f2c63off vcms_f2c63off vcm_f2c63off 10
 vinj_f2c63off vcm_f2c63off vp_f2c63off 0 ac 0
 vdrv_f2c63off drv_f2c63off 0 {vcm}
 rdrv_f2c63off drv_f2c63off in_f2c63off 20
-xdut_f2c63off vdd 0 0 vp_f2c63off in_f2c63off z_f2c63off 0 vdd vdd vdd vdd vdd vdd rake_core
+xdut_f2c63off vdd 0 0 vp_f2c63off in_f2c63off z_f2c63off 0 vdd vdd vdd vdd vdd vdd vdd 0 xdut_f2c63off_znvdd xdut_f2c63off_znvss rake_core
 viz_f2c63off z_f2c63off zl_f2c63off 0
 xtank_f2c63off zl_f2c63off hold tank
 
@@ -167,7 +167,7 @@ vvcm_lo vcms_lo 0 {vcm}
 rvcm_lo vcms_lo vcm_lo 10
 vdrv_lo drv_lo 0 {vcm}
 rdrv_lo drv_lo in_lo 20
-xdut_lo vdd 0 ib_lo vcm_lo in_lo zp_lo zn_lo vdd 0 0 0 0 0 rake_core
+xdut_lo vdd 0 ib_lo vcm_lo in_lo zp_lo zn_lo vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_lo zp_lo 0 {vcm-0.4} ac 0
 vzn_lo zn_lo 0 {vcm-0.4} ac 0
 iix_lo 0 xdut_lo.x 0
@@ -178,7 +178,7 @@ vvcm_mid vcms_mid 0 {vcm}
 rvcm_mid vcms_mid vcm_mid 10
 vdrv_mid drv_mid 0 {vcm}
 rdrv_mid drv_mid in_mid 20
-xdut_mid vdd 0 ib_mid vcm_mid in_mid zp_mid zn_mid vdd 0 0 0 0 0 rake_core
+xdut_mid vdd 0 ib_mid vcm_mid in_mid zp_mid zn_mid vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_mid zp_mid 0 {vcm} ac 0
 vzn_mid zn_mid 0 {vcm} ac 0
 iix_mid 0 xdut_mid.x 0
@@ -189,7 +189,7 @@ vvcm_hi vcms_hi 0 {vcm}
 rvcm_hi vcms_hi vcm_hi 10
 vdrv_hi drv_hi 0 {vcm}
 rdrv_hi drv_hi in_hi 20
-xdut_hi vdd 0 ib_hi vcm_hi in_hi zp_hi zn_hi vdd 0 0 0 0 0 rake_core
+xdut_hi vdd 0 ib_hi vcm_hi in_hi zp_hi zn_hi vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_hi zp_hi 0 {vcm+0.4} ac 0
 vzn_hi zn_hi 0 {vcm+0.4} ac 0
 iix_hi 0 xdut_hi.x 0
@@ -200,7 +200,7 @@ vvcm_sink vcms_sink 0 {vcm}
 rvcm_sink vcms_sink vcm_sink 10
 vdrv_sink drv_sink 0 {vcm}
 rdrv_sink drv_sink in_sink 20
-xdut_sink vdd 0 ib_sink vcm_sink in_sink zp_sink zn_sink vdd 0 0 0 0 0 rake_core
+xdut_sink vdd 0 ib_sink vcm_sink in_sink zp_sink zn_sink vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_sink zp_sink 0 {vcm} ac 0
 vzn_sink zn_sink 0 {vcm} ac 0
 iix_sink 0 xdut_sink.x 40u
@@ -211,7 +211,7 @@ vvcm_source vcms_source 0 {vcm}
 rvcm_source vcms_source vcm_source 10
 vdrv_source drv_source 0 {vcm}
 rdrv_source drv_source in_source 20
-xdut_source vdd 0 ib_source vcm_source in_source zp_source zn_source vdd 0 0 0 0 0 rake_core
+xdut_source vdd 0 ib_source vcm_source in_source zp_source zn_source vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_source zp_source 0 {vcm} ac 0
 vzn_source zn_source 0 {vcm} ac 0
 iix_source 0 xdut_source.x -40u
@@ -222,7 +222,7 @@ vvcm_plo vcms_plo 0 {vcm}
 rvcm_plo vcms_plo vcm_plo 10
 vdrv_plo drv_plo 0 {vcm}
 rdrv_plo drv_plo in_plo 20
-xdut_plo vdd 0 ib_plo vcm_plo in_plo zp_plo zn_plo vdd 0 0 0 0 0 rake_core
+xdut_plo vdd 0 ib_plo vcm_plo in_plo zp_plo zn_plo vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_plo zp_plo 0 {vcm-0.4} ac 0
 vzn_plo zn_plo 0 {vcm-0.4}
 
@@ -232,7 +232,7 @@ vvcm_pmid vcms_pmid 0 {vcm}
 rvcm_pmid vcms_pmid vcm_pmid 10
 vdrv_pmid drv_pmid 0 {vcm}
 rdrv_pmid drv_pmid in_pmid 20
-xdut_pmid vdd 0 ib_pmid vcm_pmid in_pmid zp_pmid zn_pmid vdd 0 0 0 0 0 rake_core
+xdut_pmid vdd 0 ib_pmid vcm_pmid in_pmid zp_pmid zn_pmid vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_pmid zp_pmid 0 {vcm} ac 0
 vzn_pmid zn_pmid 0 {vcm}
 
@@ -242,7 +242,7 @@ vvcm_phi vcms_phi 0 {vcm}
 rvcm_phi vcms_phi vcm_phi 10
 vdrv_phi drv_phi 0 {vcm}
 rdrv_phi drv_phi in_phi 20
-xdut_phi vdd 0 ib_phi vcm_phi in_phi zp_phi zn_phi vdd 0 0 0 0 0 rake_core
+xdut_phi vdd 0 ib_phi vcm_phi in_phi zp_phi zn_phi vdd 0 0 0 0 0 vdd 0 vdd 0 rake_core
 vzp_phi zp_phi 0 {vcm+0.4} ac 0
 vzn_phi zn_phi 0 {vcm+0.4}
 

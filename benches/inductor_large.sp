@@ -31,9 +31,9 @@ xbias vdd 0 en ibias vcmr ready ibf1 ibf2 ibb1 ibb2 ibb3 ibvcm ibcmp cal rake_bi
 xvcm vdd 0 ibvcm vcmr vcm rake_vcm
 xtank vdd 0 vin clk cal ready vcm bp vc1 rake_tank
 xb1 vdd 0 ibb1 bp vbp rake_buffer
-xf1 vdd 0 ibf1 vcm vbp vdd vc1 c5 c4 c3 c2 c1 c0 rake_core
+xf1 vdd 0 ibf1 vcm vbp vdd vc1 c5 c4 c3 c2 c1 c0 xf1_zpvdd xf1_zpvss vdd 0 rake_core
 xb2 vdd 0 ibb2 vc1 vc1b rake_buffer
-xf2 vdd 0 ibf2 vcm vc1b zl 0 r5 r4 r3 r2 r1 r0 rake_core
+xf2 vdd 0 ibf2 vcm vc1b zl 0 r5 r4 r3 r2 r1 r0 vdd 0 xf2_znvdd xf2_znvss rake_core
 vprobe bp zl 0
 xb3 vdd 0 ibb3 vc1 vlp rake_buffer
 xhp vdd 0 ready vcm vbp vbpd rake_highpass

@@ -12,7 +12,7 @@ iib1 vdd ib1 5u
 vin1 in1 0 dc {vdd/2} ac 1
 xb1 vdd 0 ib1 in1 out1 rake_buffer
 iibf1 vdd ibf1 5u
-xf1 vdd 0 ibf1 vcm out1 vdd zn1 vdd 0 0 0 0 0 rake_core
+xf1 vdd 0 ibf1 vcm out1 vdd zn1 vdd 0 0 0 0 0 xf1_zpvdd xf1_zpvss vdd 0 rake_core
 vzn1 zn1 vcm 0
 xhp vdd 0 ready vcm out1 hp rake_highpass
 
@@ -21,7 +21,7 @@ iib2 vdd ib2 5u
 vin2 in2 0 dc {vdd/2} ac 1
 xb2 vdd 0 ib2 in2 out2 rake_buffer
 iibf2 vdd ibf2 5u
-xf2 vdd 0 ibf2 vcm out2 zp2 0 vdd 0 0 0 0 0 rake_core
+xf2 vdd 0 ibf2 vcm out2 zp2 0 vdd 0 0 0 0 0 vdd 0 xf2_znvdd xf2_znvss rake_core
 vzp2 vcm zp2 0
 
 .control

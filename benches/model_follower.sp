@@ -12,7 +12,7 @@ vvcm vcm 0 {vdd/2}
 
 * ladder input held at vcm as the buffer holds it; outputs into vcm through 1k, as in the noise deck
 vladder in vcm dc 0 ac 0
-xf vdd 0 ib vcm in zp zn b5 b4 b3 b2 b1 b0 rake_core
+xf vdd 0 ib vcm in zp zn b5 b4 b3 b2 b1 b0 vdd 0 vdd 0 rake_core
 rzn zn zns 1k noisy=0
 vzn zns vcm dc 0 ac 0
 rzp zp zps 1k noisy=0

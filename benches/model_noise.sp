@@ -16,7 +16,7 @@ vhold hold 0 {vdd/2}
 
 * follower at the measured code, ladder input held; outputs sensed across noiseless 1k
 vladder in hold dc 0 ac 1
-xf vdd 0 ibf1 hold in zp zn b5 b4 b3 b2 b1 b0 rake_core
+xf vdd 0 ibf1 hold in zp zn b5 b4 b3 b2 b1 b0 vdd 0 vdd 0 rake_core
 rzn zn zns 1k noisy=0
 vzn zns hold 0
 rzp zp zps 1k noisy=0
@@ -31,7 +31,7 @@ vb0 b0 0 {codebit(code, 0)*vdd}
 * b1 with ladder 1 and the high-pass as its load
 vbuffer bin 0 dc {vdd/2} ac 1
 xb1 vdd 0 ibb1 bin bout rake_buffer
-xl1 vdd 0 ibf2 hold bout vdd zl1 vdd 0 0 0 0 0 rake_core
+xl1 vdd 0 ibf2 hold bout vdd zl1 vdd 0 0 0 0 0 xl1_zpvdd xl1_zpvss vdd 0 rake_core
 vzl1 zl1 hold 0
 xhp vdd 0 ready hold bout hp rake_highpass
 

@@ -1,4 +1,4 @@
-rake-tune resonator small signal at the calibrated code
+rake-tune resonator AC response at the calibrated code
 * rake.resonator fills in the corner's header and cells and the code
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
@@ -35,14 +35,5 @@ set wr_singlescale
 set wr_vecnames
 ac dec 400 300k 3meg
 wrdata ac.txt v(vbp) v(vlp)
-noise v(vbp) vvin dec 50 100k 10meg
-setplot noise1
-wrdata noise.txt onoise_spectrum
-
-* code 32, where the search starts
-alterparam code=32
-reset
-ac dec 400 200k 5meg
-wrdata precal.txt v(vbp)
 .endc
 .end

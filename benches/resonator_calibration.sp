@@ -34,9 +34,12 @@ alogic [dcmp dready den dclk] [dsat ddone dc5 dc4 dc3 dc2 dc1 dc0 dcal] rakecal
 adac [dsat ddone dc5 dc4 dc3 dc2 dc1 dc0 dcal] [sat done c5 c4 c3 c2 c1 c0 cal] dacbridge
 .model dacbridge dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 
-.save v(en) v(clk) v(done) v(sat) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(ready) v(vbp) v(vcm) v(xip.vbpd)
-.tran 5n {tstop} 0 10n
+.option klu
+.save v(en) v(done) v(sat) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vbp) v(vcm) v(xip.vbpd)
+.tran 25n {tstop} 0 25n
 .control
+* ngspice lowers trtol to 1 for any deck with A devices; xtrtol restores the plain deck's 7
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,11 @@ of the same documents and the cases of the second reading of the plan (C1 and C2
 named here exists in the project. Cases D1 to D5 come from one reviewer who had only the specification,
 the plan and the later change that puts a high-pass (rake_highpass) between vbp and the comparator.
 The change as reviewed had 8 pF and tau = 10 us with the reset switch absent. The fixes below are
-what was built.
+what was built. Cases E1 to E9 come from one reviewer who had only the specification and the plan
+with its revision after the drawn core (the follower's loop and output stage, the supply split, B3
+off while calibrating), reading the follower as first rebuilt, with the output pair at 15 uA, the
+capacitor and zero at X and both outputs' copies in each follower. Case E10 is the vcm driver's
+budget, which the revision asks to be re-derived here.
 
 .. list-table::
    :header-rows: 1
@@ -176,4 +180,96 @@ what was built.
        because its delay row judges the comparator alone; the kickback through the high-pass is in
        the resonator bench's calibration.
      - ``comparator`` bench; resonator bench
-
+   * - E1
+     - At the slow corners F1's output nfet MNO (W 4) is driven hard at the sinking peak, and MNO's
+       and MPO's drains come within 0.14 to 0.21 V of triode at ss_cold, so THD at V_BP and V_LP and
+       each follower's own THD stay above their limits there.
+     - serious
+     - The output pair runs at 15 uA idle with MPO three times as wide and like low-Vt mirrors in the
+       zn path (Design failures, Output pair at 5 uA). No fix met the slow corners in three recorded
+       attempts (Design failures, Output stage at ss_cold); the rows stand in signoff/pending with
+       their figures.
+     - ``thd`` and ``thd_vlp`` rows (resonator bench, every corner); ``follower_thd_f1`` and
+       ``follower_thd_f2`` rows (follower_large bench, every corner)
+   * - E2
+     - The large-signal lead at ss_cold stays outside the slow window, and the lead resistor cannot
+       bring it back without putting the small-signal lead at the slow corners below its window.
+     - serious
+     - None in this change beyond the output stage: the amplitude dependence of the lead fell
+       (inductor_large at ss_cold from 2.47 to 3.55 deg to @LARGE_SC@), but not into the window
+       (Design failures, Large-signal lead).
+     - ``inductor_phase_large_slow`` and ``inductor_phase_large_high`` rows (inductor_large bench,
+       every corner); ``inductor_phase`` rows for the small-signal window
+   * - E3
+     - The wider output pair, the capacitor and zero at X and the lower X impedance change V_BP's
+       noise, which the change does not re-estimate: about 172 uV at tt and 194 to 219 uV at ss_hot
+       by the reviewer's scaling, against 200 uV.
+     - serious
+     - Measured, not estimated: @NOISE@ (resonator bench, four corners).
+     - ``noise`` row at every corner
+   * - E4
+     - F1's zn offset current has a sigma of about 1 uA (the nfet copy's 2 um^2 dominates) against the
+       plan's 0.3 uA, which moves vbp's DC by the offset times beta1 R1 at each code step and so the
+       DC at the detector.
+     - serious
+     - The detector sees vbp through the high-pass (rake_highpass, tau 2.5 us), so vbp's own DC stays
+       off the comparator, and the DC error row is judged over the votes of every step (D1). The
+       offset itself is not reduced: the nfet copies stay at W 4, L 0.5, for the balance of the two
+       halves' gm at 15 uA.
+     - ``detector_dc_error`` row (tt, six samples, 3 sigma); ``f0_error_mismatch`` rows at tt,
+       ss_hot and ss_cold
+   * - E5
+     - The current gain is 1.017 to 1.057 against 1 +- 1 %, and the capacitor at X is 4.0 pF against
+       the plan's ceiling of about 3.8 pF.
+     - serious
+     - None. The gain error is X's impedance over the ladder's output resistance at X, so it is largest
+       at code 63; holding 1 % there needs about three times the loop gain at 1 MHz. The capacitor is
+       4.0 pF, in series with 3 kohm, because 3 pF left 47.0 deg of margin at ff_cold (Design
+       failures, Loop margin with the wider output pair). Both stand in signoff/pending.
+     - ``follower_gain`` row (follower_loop bench, gain_zn and gain_zp at codes 1, 32 and 63, every
+       corner)
+   * - E6
+     - The unused outputs, F1's zp copy and F2's zn path, take about 60 uA of idle current into a
+       rail for nothing, and their gates load the output gates a and b.
+     - serious
+     - Each copy has its own pair of rails as rake_core pins, and rake_analog leaves the unused pair
+       open (Design failures, Unused copies).
+     - ``supply`` bench (per block, both states); ``follower_loop`` bench, whose F1 and F2 cases leave
+       the same rails open
+   * - E7
+     - With B3 off while calibrating, C1 carries B3's input capacitance while running but not while
+       calibrating, so f0 moves a little between the two states; the bias steps when done rises.
+     - minor
+     - None needed: ready comes from the bias block's own delay, not from B3, and the f0 rows measure
+       the running circuit at the code that calibration left, so any shift is inside them.
+     - ``f0_error`` rows (resonator bench, calibration with B3 off and the AC sweep with it on);
+       ``startup`` row
+   * - E8
+     - The comparator's offset is shown on six samples only.
+     - minor
+     - The comparator bench prints the offset over six tt samples; the detector's DC error row, which
+       the offset adds to, is a 3 sigma row over the same six samples.
+     - ``comparator`` bench (offset, no row); ``detector_dc_error`` row
+   * - E9
+     - The margin is shown at codes 1, 32 and 63 only; the z outputs' resistance and the follower's
+       start-up are not reported.
+     - minor
+     - Codes 1 and 63 bound the ladder's output resistance at X (3R to 0.77R) and 32 sits between; the
+       follower_loop bench prints the z outputs' resistance at 1 kHz over vcm +- 0.4 V (rout_zn_mohm,
+       rout_zp_mohm), and start-up is the whole circuit's row.
+     - ``follower_pm`` row; follower_loop bench's ``rout_zn_mohm`` and ``rout_zp_mohm`` (no row);
+       ``startup`` row at every corner
+   * - E10
+     - The vcm driver was held at 12 ohm at 1 MHz, which it does not reach (14.7 ohm at tt, 28 ohm at
+       ss_hot), and the current it takes for that is what the followers' output stages need.
+     - serious
+     - The budget is re-derived from its effect on the lead. By the plan's arithmetic, 30 uA of dump
+       current into 60 ohm is 1.8 mV at vcm, about 0.3 deg. Scratch runs of the inductor bench at code
+       17 read more: 0.021 to 0.036 deg of lag for each ohm of vcm output resistance over the corners,
+       because the two ladders' dump currents reach vcm together and move both X nodes, so 60 ohm
+       would cost about 1.3 deg at code 17. The driver was rebuilt at about 95 uA running (Design
+       failures, vcm driver idle current over the ranges) with 22 to 51 ohm at the four corners and
+       68 ohm at cross_ff_hot. That lag is inside every lead figure, because the inductor and
+       resonator benches run with the driver in place.
+     - ``inductor_phase`` and ``inductor_phase_slow`` rows (inductor bench, every corner, with the
+       vcm driver); ``buffer_pm`` row; ``supply`` bench

@@ -272,6 +272,62 @@ Copy mismatch
    -31.0 dB, and at ff_cold f0 down to -4.25 %: the copies still move the calibrated f0 by more than
    the limit there. Open.
 
+Output pair at 5 uA
+   The output pair and its copies idled at 5 uA for peaks of 25 to 45 uA, and F1's zn current
+   carried H2 of about -31 dB at ss_hot. In the follower large-signal bench, which drives each
+   follower at the peak it carries with 200 mV at the input, four attempts were recorded at ss_hot
+   (F1's zn THD, then F2's zp THD). The idle current at 15 uA alone gave -32.3 and -41.8 dB, and at
+   25 uA -32.1 dB, so the idle current was not the cause. X carried 3.65 mV of H2, enough to explain
+   F1's, because MPO ran into triode at the sourcing peak: its drain sat 0.25 V under the cascode
+   while the gate swung from 0.89 to 1.23 V. MPO and its copies three times as wide gave -39.1 and
+   -47.7 dB; MNO and its copies at W 4 in place of W 6, which balances the two halves' gm at 15 uA,
+   -40.7 dB; and the zn path's mirrors as like low-Vt devices (MND, MNE nfet_01v8_lvt W 12, L 1,
+   MPD, MPE W 36, L 1) -42.7 and -47.4 dB. All three are kept, at 15 uA of idle current. The
+   compensation that holds the loop at every code (below) costs part of it back: F1 -47.1, -38.3,
+   -31.0 and -58.3 dB and F2 -45.9, -41.6, -34.6 and -49.1 dB at tt, ss_hot, ss_cold and ff_cold
+   (follower_large bench with the extracted core, scratch runs on the commit that brought it in),
+   against -26.2 and -33.4 dB at ss_hot and -24.3 and -30.0 dB at ss_cold before. Open against the
+   -50 dB rows at the slow corners and tt.
+
+Loop margin with the wider output pair
+   The wider output gates and the lower X impedance that the loop must hold at every code left
+   36.6 deg at ff_cold and code 1 with the output pair at 15 uA (follower_loop bench with the
+   extracted core). No conductance may go on X, because its noise current reaches V_BP. Five
+   compensations were tried on the extracted core: 3 pF with 2 kohm from X to vss gave 47.0 to
+   53.5 deg at ff_cold and 52.8 to 58.6 deg at ss_hot; Miller capacitors from the output gates to X
+   gave 13.5 to 23.6 deg and were dropped; 3 pF and 2 kohm with the gate capacitors 1.15 times the
+   area gave 50.5 to 56.8 deg, and 4 pF and 2 kohm with the same capacitors 49.7 to 58.8 deg. Fix:
+   4 pF in series with 3 kohm from X to vss and the gate capacitors 1.3 times the area (53 um
+   squares), which gives 56.3 deg or more at every code and corner; the zero at 13 MHz sits under
+   the crossover at the high codes. The slower loop costs linearity at the slow corners (above).
+
+Output stage at ss_cold
+   At ss_cold F1's zn THD is -31.0 dB at the corner's own peak. There MNO's drain sits 0.14 to
+   0.20 V above vss and MPO's 0.21 V under its cascode at the peaks, so both halves are near
+   triode. MPO at W 63 with MNO at W 8 gave -32.2 dB for F1 and -36.3 dB for F2 (follower_large
+   bench, ss_cold). Two netlists with MNO and its copies at W 12 failed after extraction, where
+   signoff read two extracted nfet_01v8 devices as lacking a node or a size; the cause in the
+   layout script was not found, and the change was dropped. Settling C1 and the range code (below) was the third attempt.
+   Open.
+
+C1 and the range code
+   After calibration V_C1/V_BP = w0 C beta2 R2, so only a lower beta2 R2 lowers V_C1, and C1 beta1 R1
+   must rise by the same factor. Range code 40 with C1 1.25 times larger (three 51.3 um squares)
+   and the lead resistor at L 4.16 um gave -37.3 dB at V_BP and -36.7 dB at V_LP at ss_cold and
+   -42.1 and -43.3 dB at ss_hot (scratch runs of the resonator's 200 mV transient at each corner's
+   calibrated code), against -39.2 and -38.2 dB at ss_cold at range 32, because F2's ladder at code
+   40 lowers F2's loop gain more than the smaller swing helps. The range code stays 32 and C1 stays
+   three 45.9 um squares.
+
+Unused copies
+   F1 uses only zn and F2 only zp, but both followers carried the other output's copy: F1's zp copy
+   drew its idle current into vdd, F2's zn path into vss, about 60 uA in all at tt, and their gates
+   loaded the output gates a and b. Fix: the zp copy and the zn path each have their own pair of
+   rails, brought out as rake_core pins (zpvdd, zpvss, znvdd, znvss). rake_analog ties the used
+   rails to vdd and vss and leaves the unused pair open, so the unused copy idles at zero and its
+   gates see only the small capacitance of its floating source and drain. The layout plan matches
+   the devices on those rails with the output pair as before.
+
 Buffer and vcm driver
 ---------------------
 
@@ -306,6 +362,24 @@ Buffer handover dip
    systematic offset, from too little low-frequency loop gain. Fix: output devices at L 0.75 um,
    which gave 0.990 and 0.6 mV.
 
+vcm driver idle current over the ranges
+   The vcm driver drew 171 uA at tt, 134 uA at cross_ss_cold and 373 uA at cross_ff_hot, because
+   its output pair's idle current was set by replicas that did not track the output devices over
+   process and temperature (make crossings on the commit before the change). Fix: the output pair
+   and its replicas at one length (L 0.5) with 12 to 1 ratios from 2.5 uA stacks, and the input
+   tails at 20 uA. The driver draws about 95 uA running and 103 uA calibrating at tt in the whole
+   circuit (supply bench), and its idle current stays within 0.90 to 1.07 times the tt figure over
+   the four corners and the four crossings (scratch runs of the buffer_loop bench).
+
+vcm driver margin at the lower idle current
+   At the lower idle current the output pair's transconductance fell, and with it the output pole,
+   so the old Miller compensation no longer held the margin. Fix: Miller capacitors of 22 um squares
+   with 28 kohm nulling resistors and a damping branch of 29 pF at the output. The driver's margin
+   is at least 54 deg at the four corners and 48.96 deg at the crossings (buffer_loop bench, scratch
+   runs). Its output impedance at 1 MHz is 33, 51, 31 and 22 ohm at tt, ss_hot, ss_cold and ff_cold
+   and 68 ohm at cross_ff_hot, and its noise 14.0, 17.3, 11.5 and 11.9 nV/rtHz. The budget that
+   these are held to is re-derived from their effect on the lead (Design review findings, E10).
+
 Comparator
 ----------
 
@@ -323,8 +397,31 @@ Slow recovery
 Trip-point shift
    A sense inverter scaled by two moved its trip point through the narrow-width effect, giving
    1.6 mV of systematic offset and 5.3 ns of delay. Fix: the sense pfet was retrimmed. The trim
-   holds at tt only, so the falling delay is 6.5 ns at ss_hot and 6.0 ns at ss_cold, which is still
-   open.
+   held at tt only, so the falling delay was 6.31 ns at ss_hot and 5.87 ns at ss_cold (below).
+
+Trip tracking across corners
+   The sense inverter's trip and the clamp inverter's trip moved apart across corners, because the
+   kit's narrow-width term reads a device's total width, so a device drawn with more fingers or
+   more width than its twin does not track it. Fix: the second stage's output is held at the sense
+   inverter's own trip by a 100 kohm feedback resistor from the sense inverter's output, in place of
+   the clamp inverter, and every inverter after it is a separate instance of one low-Vt unit. The
+   delay is 3.74, 4.42, 3.45 and 3.30 ns at tt, ss_hot, ss_cold and ff_cold, and at most 4.42 ns at
+   the crossings (comparator bench, schematic).
+
+Offset over mismatch
+   The offset spread from -5.8 to +8.2 mV at 3 sigma over six tt samples, because the later stages'
+   mismatch came back to the input through too little gain. Fix: the first stage at 40 uA into
+   17.7 kohm (a gain of 5.8), the second stage at 17 uA with wider input devices and larger mirrors.
+   The offset is now -2.12 to +1.41 mV at 3 sigma (sigma 0.59 mV) over the same six samples
+   (comparator bench), for 78.8 uA at tt while calibrating.
+
+Wake-up and power-down
+   The larger first-stage tail must still wake within the first clock period after cal rises.
+   Fix: the tail mirror at L 0.5, which wakes in 2.4 ns at tt. The new output inverter drew current
+   in power-down. Fix: its supply switch opens in power-down, and the comparator draws nothing
+   while running (supply bench).
+
+
 
 Five-transistor second stage
    A five-transistor second stage saved current, but its diode node and output sat at different
@@ -340,6 +437,14 @@ Clamp-copy output stage
 
 Benches
 -------
+
+Capacitor multiplier in the loop benches
+   The follower_loop and core_loop benches loaded each follower with C1 and the tank as one
+   cap_mim_m3_1 instance with MF set to the unit count, and ngspice drops MF for the kit's capacitor:
+   a 10-unit load read 1.4 pF. The follower's margin and X impedance were therefore taken into
+   loads a tenth of their size. Fix: the loads copy rake_tank, one instance for each unit (C1 as
+   three 45.9 um squares with its lead resistor, the tank as four 50 um squares with its 34 kohm
+   resistor).
 
 Noise after save
    A save before .noise stops the noise run ("no data saved for Noise analysis"). The buffer bench

@@ -9,6 +9,8 @@ TOP = "rake_core"
 FOLLOWER = "rake_follower"
 LADDER = "rake_ladder"
 SUPPLIES = {"vdd", "vss"}
+# the rails of the zp copy and the zn path stand for vdd and vss, so their devices match the output pair
+COPY_RAILS = {"zpvdd": "vdd", "znvdd": "vdd", "zpvss": "vss", "znvss": "vss"}
 
 # the array's end dummies sit on the dump bus, the ladder's quiet reference
 DUMMY_NET = "vcm"
@@ -204,6 +206,7 @@ def matched_groups(devices):
     by_key = defaultdict(list)
     for device in devices:
         drain, gate, source, bulk = device["nets"]
+        source = COPY_RAILS.get(source, source)
         if gate not in SUPPLIES:
             by_key[(size(device), "mirror", gate, source)].append(device["name"])
         if source not in SUPPLIES:

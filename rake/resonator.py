@@ -2,7 +2,9 @@
 
 Run by signoff as a command bench, once for each corner and mismatch sample. The decks are
 benches/resonator_*.sp. This module fills in the corner's header and cells, the code and f0,
-runs the decks in $SIGNOFF_DIR and prints the figures to stdout.
+runs the decks in $SIGNOFF_DIR and prints the figures to stdout. A mismatch sample, which
+signoff marks by setting SIGNOFF_SEED, runs only the decks of the figures that rows read over
+samples: the calibration, the AC sweep and the 200 mV transient.
 """
 
 import os
@@ -79,32 +81,47 @@ def calibrate(folder, paths, vdd):
 
 
 def small_signal(folder, paths, code):
-    run(folder, paths, "ac", runs=3, code=code)
+    run(folder, paths, "ac", code=code)
     ac = read_complex(folder / "ac.txt", ["v(vbp)"])
-    f0, gain = measure.bandpass_f0(ac["frequency"], ac["v(vbp)"])
+    return measure.bandpass_f0(ac["frequency"], ac["v(vbp)"])
+
+
+def noise_and_spread(folder, paths, code):
+    run(folder, paths, "noise", runs=2, code=code)
     noise = read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
     rms = measure.integrated_noise(noise["frequency"], noise["onoise_spectrum"], 100e3, 10e6)
     before = read_complex(folder / "precal.txt", ["v(vbp)"])
     f0_before, _ = measure.bandpass_f0(before["frequency"], before["v(vbp)"])
-    return f0, gain, rms, f0_before
+    return rms, f0_before
+
+
+def distortion(path, f0):
+    """THD at vbp and vlp over the last periods of the 200 mV transient, and its largest swing."""
+    nodes = ["v(vbp)", "v(vlp)", "v(xip.bp)", "v(xip.vc1)", "v(xip.vc1b)"]
+    table = read_table(path, ["time", "v(vcm)"] + nodes)
+    time = table["time"]
+    window = time >= time[-1] - PERIODS / f0
+    thd = measure.thd_db(time, table["v(vbp)"], f0, periods=PERIODS)
+    thd_vlp = measure.thd_db(time, table["v(vlp)"], f0, periods=PERIODS)
+    reference = float(np.mean(table["v(vcm)"][window]))
+    worst, swing = measure.largest_swing({node: table[node][window] for node in nodes}, reference)
+    return thd, thd_vlp, swing, worst, table
 
 
 def large_signal(folder, paths, code, f0):
     run(folder, paths, "large", code=code, fin=f"{f0:.6g}")
-    nodes = ["v(vbp)", "v(vlp)", "v(xip.bp)", "v(xip.vc1)", "v(xip.vc1b)"]
-    table = read_table(folder / "thd.txt", ["time", "v(vcm)"] + nodes)
-    time = table["time"]
-    window = time >= time[-1] - PERIODS / f0
-    thd = measure.thd_db(time, table["v(vbp)"], f0, periods=PERIODS)
-    reference = float(np.mean(table["v(vcm)"][window]))
-    worst, swing = measure.largest_swing({node: table[node][window] for node in nodes}, reference)
-    return thd, swing, worst, table
+    return distortion(folder / "thd.txt", f0)
 
 
 def overload(folder, paths, code, f0, plain):
     run(folder, paths, "overload", code=code, fin=f"{f0:.6g}")
     table = read_table(folder / "overload.txt", ["time", "v(vbp)"])
     return measure.largest_difference(table["time"], table["v(vbp)"], plain["time"], plain["v(vbp)"], f0, periods=PERIODS)
+
+
+def sample_run(environment):
+    """Whether signoff runs this bench for a mismatch sample rather than the plain corner."""
+    return bool(environment.get("SIGNOFF_SEED", "").strip())
 
 
 def main():
@@ -118,24 +135,33 @@ def main():
     link.symlink_to(logic)
 
     paths = {"SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    sample = sample_run(os.environ)
     code, cycles, saturated, dc_error, vbp_offset = calibrate(folder, paths, vdd)
-    f0, gain, rms, f0_before = small_signal(folder, paths, code)
-    thd, swing, worst, plain = large_signal(folder, paths, code, f0)
-    recovery = overload(folder, paths, code, f0, plain)
+    f0, gain = small_signal(folder, paths, code)
+    thd, thd_vlp, swing, worst, plain = large_signal(folder, paths, code, f0)
 
     print(f"code = {code}")
     print(f"sat = {saturated}")
     print(f"lock_cycles = {cycles}")
     print(f"f0_khz = {f0 / 1e3:.3f}")
     print(f"f0_error_pct = {100 * (f0 - CLOCK_HZ) / CLOCK_HZ:.4f}")
-    print(f"precal_error_pct = {100 * (f0_before - CLOCK_HZ) / CLOCK_HZ:.4f}")
     print(f"gain_db = {gain:.4f}")
-    print(f"noise_uv = {rms * 1e6:.3f}")
     print(f"thd_db = {thd:.3f}")
+    print(f"thd_vlp_db = {thd_vlp:.3f}")
     print(f"swing_mv = {swing * 1e3:.2f}")
     print(f"dc_error_mv = {dc_error * 1e3:.3f}")
     print(f"vbp_offset_mv = {vbp_offset * 1e3:.3f}")
-    print(f"overload_recovery_mv = {recovery * 1e3:.4f}")
+
+    # no row reads noise, the spread at code 32 or the overload over mismatch samples
+    if sample:
+        print("resonator: mismatch sample, so the noise analysis, the sweep at code 32 and the overload transient "
+              "are left out", file=sys.stderr)
+    else:
+        rms, f0_before = noise_and_spread(folder, paths, code)
+        recovery = overload(folder, paths, code, f0, plain)
+        print(f"precal_error_pct = {100 * (f0_before - CLOCK_HZ) / CLOCK_HZ:.4f}")
+        print(f"noise_uv = {rms * 1e6:.3f}")
+        print(f"overload_recovery_mv = {recovery * 1e3:.4f}")
     print(f"swing node: {worst}", file=sys.stderr)
 
 

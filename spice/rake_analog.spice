@@ -10,9 +10,9 @@ xtank vdd vss vin clk cal ready vcm bp vc1 rake_tank
 
 * gyrator: f1 sources into c1, f2 sinks from the tank
 xb1 vdd vss ibb1 bp vbp rake_buffer
-xf1 vdd vss ibf1 vcm vbp vdd vc1 c5 c4 c3 c2 c1 c0 rake_core
+xf1 vdd vss ibf1 vcm vbp vdd vc1 c5 c4 c3 c2 c1 c0 xf1_zpvdd xf1_zpvss vdd vss rake_core
 xb2 vdd vss ibb2 vc1 vc1b rake_buffer
-xf2 vdd vss ibf2 vcm vc1b bp vss r5 r4 r3 r2 r1 r0 rake_core
+xf2 vdd vss ibf2 vcm vc1b bp vss r5 r4 r3 r2 r1 r0 vdd vss xf2_znvdd xf2_znvss rake_core
 
 * lowpass output
 xb3 vdd vss ibb3 vc1 vlp rake_buffer

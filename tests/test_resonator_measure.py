@@ -6,7 +6,8 @@ import pytest
 
 from rake import measure
 from rake.measure import MeasurementError
-from rake.resonator import fill
+from rake import resonator
+from rake.resonator import distortion, fill, sample_run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -107,7 +108,7 @@ def test_largest_difference_needs_records_that_end_together():
 
 # decks of the resonator bench
 
-@pytest.mark.parametrize("name", ["calibration", "ac", "large", "overload"])
+@pytest.mark.parametrize("name", ["calibration", "ac", "noise", "large", "overload"])
 def test_every_deck_fills_in(name):
     text = (ROOT / "benches" / f"resonator_{name}.sp").read_text()
     params = {} if name == "calibration" else {"code": 45}
@@ -138,3 +139,103 @@ def test_largest_magnitude_fails_on_nothing_or_nan():
         measure.largest_magnitude([])
     with pytest.raises(measure.MeasurementError):
         measure.largest_magnitude([1e-3, float("nan")])
+
+
+# distortion at vbp and vlp
+
+def write_transient(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def transient(f0=1e6, periods=30):
+    time = np.linspace(0, periods / f0, periods * 400 + 1)
+    angle = 2 * np.pi * f0 * time
+    return time, angle, {
+        "time": time,
+        "v(vcm)": np.full_like(time, 0.9),
+        "v(vbp)": 0.9 + 0.16 * np.sin(angle) + 1.6e-3 * np.sin(2 * angle),
+        "v(vlp)": 0.9 + 0.2 * np.cos(angle) + 6e-3 * np.sin(3 * angle),
+        "v(xip.bp)": 0.9 + 0.1 * np.sin(angle),
+        "v(xip.vc1)": 0.9 + 0.19 * np.cos(angle),
+        "v(xip.vc1b)": 0.9 - 0.19 * np.cos(angle),
+    }
+
+
+def test_distortion_reads_each_output_on_its_own(tmp_path):
+    _, _, columns = transient()
+    write_transient(tmp_path / "thd.txt", columns)
+    thd, thd_vlp, swing, worst, _ = distortion(tmp_path / "thd.txt", 1e6)
+    assert thd == pytest.approx(-40.0, abs=0.05)
+    assert thd_vlp == pytest.approx(20 * math.log10(0.03), abs=0.05)
+    assert worst == "v(vlp)" and swing == pytest.approx(0.2, abs=2e-3)
+
+    columns["v(vbp)"], columns["v(vlp)"] = columns["v(vlp)"], columns["v(vbp)"]
+    write_transient(tmp_path / "thd.txt", columns)
+    thd, thd_vlp, _, _, _ = distortion(tmp_path / "thd.txt", 1e6)
+    assert thd == pytest.approx(20 * math.log10(0.03), abs=0.05)
+    assert thd_vlp == pytest.approx(-40.0, abs=0.05)
+
+
+def test_distortion_fails_without_a_clean_vlp(tmp_path):
+    _, _, columns = transient()
+    del columns["v(vlp)"]
+    write_transient(tmp_path / "thd.txt", columns)
+    with pytest.raises(MeasurementError):
+        distortion(tmp_path / "thd.txt", 1e6)
+
+    _, _, columns = transient()
+    columns["v(vlp)"][-50] = np.nan
+    write_transient(tmp_path / "thd.txt", columns)
+    with pytest.raises(MeasurementError):
+        distortion(tmp_path / "thd.txt", 1e6)
+
+    text = (tmp_path / "thd.txt").read_text().replace("nan", "garbled", 1)
+    (tmp_path / "thd.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        distortion(tmp_path / "thd.txt", 1e6)
+    with pytest.raises(MeasurementError):
+        distortion(tmp_path / "missing.txt", 1e6)
+
+
+# decks that a mismatch sample leaves out
+
+def test_a_seed_marks_a_sample_run():
+    assert sample_run({"SIGNOFF_SEED": "3"})
+    assert not sample_run({"SIGNOFF_SEED": ""})
+    assert not sample_run({})
+
+
+@pytest.mark.parametrize("seed", ["", "2"])
+def test_a_sample_run_prints_only_the_sampled_figures(seed, tmp_path, monkeypatch, capsys):
+    ran = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(resonator, "calibrate", lambda *args: ran.append("calibration") or (33, 125, 0, 1.2e-3, -0.4e-3))
+    monkeypatch.setattr(resonator, "small_signal", lambda *args: ran.append("ac") or (1.005e6, -0.6))
+    monkeypatch.setattr(resonator, "large_signal", lambda *args: ran.append("large") or (-45.0, -41.0, 0.3, "v(vlp)", None))
+    monkeypatch.setattr(resonator, "noise_and_spread", lambda *args: ran.append("noise") or (160e-6, 0.97e6))
+    monkeypatch.setattr(resonator, "overload", lambda *args: ran.append("overload") or 1e-5)
+    logic = tmp_path / "root" / "build" / "logic" / "rake_cal"
+    logic.parent.mkdir(parents=True)
+    logic.touch()
+    monkeypatch.setattr(resonator, "ROOT", tmp_path / "root")
+    resonator.main()
+    printed, told = capsys.readouterr()
+    names = [line.split(" = ")[0] for line in printed.splitlines()]
+    assert names.index("thd_vlp_db") == names.index("thd_db") + 1
+    sampled = ["code", "f0_error_pct", "thd_db", "thd_vlp_db", "dc_error_mv", "vbp_offset_mv", "lock_cycles", "sat"]
+    assert set(sampled) <= set(names)
+    if seed:
+        assert ran == ["calibration", "ac", "large"]
+        assert not {"noise_uv", "precal_error_pct", "overload_recovery_mv"} & set(names)
+        assert "left out" in told
+    else:
+        assert ran == ["calibration", "ac", "large", "noise", "overload"]
+        assert {"noise_uv", "precal_error_pct", "overload_recovery_mv"} <= set(names)
+        assert "left out" not in told

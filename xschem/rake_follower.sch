@@ -11,6 +11,11 @@ C {ipin.sym} 0 -240 0 0 {name=p4 lab=vcm}
 C {iopin.sym} 0 -220 0 0 {name=p5 lab=x}
 C {opin.sym} 0 -200 0 0 {name=p6 lab=zp}
 C {opin.sym} 0 -180 0 0 {name=p7 lab=zn}
+C {iopin.sym} 0 -160 0 0 {name=p8 lab=vddzp}
+C {iopin.sym} 0 -140 0 0 {name=p9 lab=vsszp}
+C {iopin.sym} 0 -120 0 0 {name=p10 lab=vddzn}
+C {iopin.sym} 0 -100 0 0 {name=p11 lab=vsszn}
+T {rails of the zp copy and the zn path: an unused one is left open, so it idles at zero and its gates float off a and b} 40 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 L=1.2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -375,7 +380,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=MPZ L=0.5 W=42 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 620 1220 0 1 {name=l162 lab=vddzp}
 C {lab_pin.sym} 620 1280 0 1 {name=l163 lab=pz}
 C {lab_pin.sym} 580 1250 0 0 {name=l164 lab=a}
 C {lab_pin.sym} 620 1250 0 1 {name=l165 lab=vdd}
@@ -394,7 +399,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1220 0 1 {name=l170 lab=nz}
-C {lab_pin.sym} 1420 1280 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 1420 1280 0 1 {name=l171 lab=vsszp}
 C {lab_pin.sym} 1380 1250 0 0 {name=l172 lab=b}
 C {lab_pin.sym} 1420 1250 0 1 {name=l173 lab=vss}
 T {as MNO, for copy match} 1460 1290 0 0 0.2 0.2 {}
@@ -411,7 +416,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1250 0 0 {name=MPM L=0.5 W=42 nf=6 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 1220 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} 2220 1220 0 1 {name=l178 lab=vddzn}
 C {lab_pin.sym} 2220 1280 0 1 {name=l179 lab=pm}
 C {lab_pin.sym} 2180 1250 0 0 {name=l180 lab=a}
 C {lab_pin.sym} 2220 1250 0 1 {name=l181 lab=vdd}
@@ -430,7 +435,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1220 0 1 {name=l186 lab=nm}
-C {lab_pin.sym} 3020 1280 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 3020 1280 0 1 {name=l187 lab=vsszn}
 C {lab_pin.sym} 2980 1250 0 0 {name=l188 lab=b}
 C {lab_pin.sym} 3020 1250 0 1 {name=l189 lab=vss}
 T {as MNO, for copy match} 3060 1290 0 0 0.2 0.2 {}

@@ -388,10 +388,10 @@ C {lab_pin.sym} 1480 370 0 1 {name=l150 lab=rd3}
 C {lab_pin.sym} 1480 430 0 1 {name=l151 lab=rdl}
 C {lab_pin.sym} 1460 400 0 0 {name=l152 lab=vss}
 T {as RRD0} 1505 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CRD model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CRD model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l153 lab=rdl}
 C {lab_pin.sym} 1600 430 0 1 {name=l154 lab=vdd}
-T {2 pF to vdd, tau 0.7 us: no ready while vdd ramps} 1625 390 0 0 0.2 0.2 {}
+T {3 pF to vdd, tau 1 us: followers settle before the tank is released; no ready while vdd ramps} 1625 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MR2P L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -153,16 +153,15 @@ go with it.
 Electrical characteristics
 --------------------------
 
-The figures below come from one sign-off run, ``signoff run`` on signoff/rake_tune.toml and
-signoff/rake_core.toml in a clean clone of commit a1713a5 with an empty HOME (run R1), except the
-calibration residue, which comes from ``signoff sim signoff/rake_tune.toml model_residue`` at the
-four corners on commit dc88a46 (run R2). The circuit is the same in both commits. Minimum and
-maximum are taken over the four corners and typical is tt, unless the conditions say otherwise.
-Source says where a figure comes from. *Extracted* means the whole circuit with rake_core as the
-extracted netlist of its layout (wiring capacitance only) and every other block as its schematic
-with estimated wire loads. *Schematic* means a block bench on schematics. *Model* means the model of
-errors and noise built from the block benches at the same corner. Status is the specification's or
-the project's own limit as judged in that run, and every unmet limit is printed as missed.
+The figures below come from run R4: ``signoff run`` on signoff/rake_tune.toml with the circuit of
+commit 5eda792, in the project's checkout, and ``signoff run`` on signoff/rake_core.toml on commit
+500130f, whose rake_core is the same. Minimum and maximum are taken over the four corners and
+typical is tt, unless the conditions say otherwise. Source says where a figure comes from.
+*Extracted* means the whole circuit with rake_core as the extracted netlist of its layout (wiring
+capacitance only) and every other block as its schematic with estimated wire loads. *Schematic*
+means a block bench on schematics. *Model* means the model of errors and noise built from the block
+benches at the same corner. Status is the specification's or the project's own limit as judged in
+that run, and every unmet limit is printed as missed.
 
 .. list-table::
    :header-rows: 1
@@ -178,219 +177,322 @@ the project's own limit as judged in that run, and every unmet limit is printed 
      - Limit and status
    * - f0 after calibration, from the clock
      - 128 cycles after enable
-     - -0.71
-     - +0.56
-     - +1.59
+     - -0.78
+     - -0.14
+     - +0.14
      - %
-     - extracted, R1
+     - extracted, R4
      - ±4, met
    * - Calibrated code
      -
      - 18
      - 33
-     - 56
+     - 57
      -
-     - extracted, R1
-     -
+     - extracted, R4
+     - ss_cold 50
    * - Cycles from enable to done
      - 1 MHz clock
-     - 124
+     - 125
      - 125
      - 125
      - cycles
-     - extracted, R1
+     - extracted, R4
      - at most 128, met
    * - f0 after calibration over mismatch
-     - six samples at tt, and six at ss_hot
-     - -3.90
+     - six samples each at tt, ss_hot and ss_cold
+     - -2.78
      -
-     - +2.20
+     - +1.75
      - %
-     - extracted, R1
-     - ±4, met (tt -3.17 to +1.21, ss_hot -3.90 to +2.20)
+     - extracted, R4
+     - ±4, met (tt -0.36 to +0.76, ss_hot -0.72 to +0.31, ss_cold -2.78 to +1.75)
    * - f0 at code 32 before calibration
      -
-     - -26.98
-     - -1.63
-     - +33.08
+     - -27.20
+     - -2.05
+     - +32.63
      - %
-     - extracted, R1
+     - extracted, R4
      - no limit
    * - Output noise at vbp
      - 100 kHz to 10 MHz, calibrated code, from .noise
-     - 130.4
-     - 165.9
-     - 188.7
+     - 147.8
+     - 207.9
+     - 239.5
      - uV rms
-     - extracted, R1
-     - at most 200, met (stretch 100, missed)
+     - extracted, R4
+     - at most 200, missed at tt, ss_hot and ff_cold (227.2) (stretch 100, missed)
    * - THD at vbp
      - 200 mV peak at f0
      - -49.1
-     - -45.2
-     - -36.0
+     - -47.3
+     - -39.1
      - dB
-     - extracted, R1
-     - at most -40, missed at ss_hot and ss_cold (-39.0)
+     - extracted, R4
+     - at most -40, missed at ss_cold (ss_hot -41.9)
+   * - THD at vlp
+     - 200 mV peak at f0
+     - -54.6
+     - -51.2
+     - -38.0
+     - dB
+     - extracted, R4
+     - at most -40 (project), missed at ss_cold and ss_hot (-39.99)
    * - THD at vbp over mismatch
      - six samples at tt
-     - -50.7
+     - -53.0
      -
-     - -36.4
+     - -43.4
      - dB
-     - extracted, R1
-     - at most -40, missed in two samples
+     - extracted, R4
+     - at most -40, met
    * - Gain at f0
      - calibrated code
-     - -0.85
-     - -0.85
-     - +0.15
+     - -1.03
+     - -0.69
+     - -0.25
      - dB
-     - extracted, R1
+     - extracted, R4
      - -1.5 to +0.5, met
    * - Largest internal swing from vcm
      - 200 mV peak at f0, vlp included
-     - 184
-     - 222
-     - 293
+     - 188
+     - 231
+     - 315
      - mV
-     - extracted, R1
+     - extracted, R4
      - at most 450, met
    * - Q after calibration
      - at the model's calibrated code
-     - 2.92
-     - 3.63
+     - 2.94
+     - 3.80
      - 5.11
      -
-     - model, R1
+     - model, R4
      -
    * - Follower loop phase margin
      - worst over both followers and codes 1, 32 and 63
-     - 47.5
-     - 51.1
-     - 59.1
+     - 56.8
+     - 60.3
+     - 69.4
      - deg
-     - extracted, R1
-     - at least 55, missed at tt and ff_cold
+     - extracted, R4
+     - at least 55, met
+   * - Follower loop crossover
+     - codes 1 to 63, both followers
+     - 5.66
+     - 7.87 to 15.1
+     - 19.6
+     - MHz
+     - extracted, R4
+     - no limit
+   * - Follower X impedance at 1 MHz
+     - codes 1, 32 and 63
+     - 54.9
+     - 111 to 114
+     - 249
+     - ohm
+     - extracted, R4
+     - no limit; about 250 at ss_hot by the plan
+   * - Follower current gain, zn
+     - 1 MHz, codes 1, 32 and 63
+     - 1.014
+     - 1.017 to 1.037
+     - 1.057
+     -
+     - extracted, R4
+     - 1 ± 1 % (project), missed at every corner
+   * - Follower current gain, zp
+     - 1 MHz, codes 1, 32 and 63
+     - 1.000
+     - 1.005 to 1.024
+     - 1.047
+     -
+     - extracted, R4
+     - 1 ± 1 % (project), missed at every corner
+   * - THD of F1's zn current
+     - at the corner's peak for 200 mV in
+     - -58.3
+     - -47.1
+     - -31.0
+     - dB
+     - extracted, R4
+     - at most -50 (project), missed at tt, ss_hot (-38.4) and ss_cold
+   * - THD of F2's zp current
+     - at the corner's peak for 200 mV in
+     - -49.3
+     - -46.1
+     - -34.7
+     - dB
+     - extracted, R4
+     - at most -50 (project), missed at every corner
    * - Buffer loop phase margin
      - worst over its loads
-     - 45.3
+     - 46.8
      - 49.0
      - 52.3
      - deg
-     - schematic, R1
+     - schematic, R4
      - at least 45, met
    * - Buffer gain over vcm ± 400 mV
      - ss_cold (1.62 V, -40 C)
      -
-     - 0.9930
+     - 0.9929
      -
      -
-     - schematic, R1
+     - schematic, R4
      - at least 0.99, met
-   * - Start-up from enable
+   * - Start-up from enable or supply ramp
      - every bias current and DC level settled
      - 3.14
-     - 4.09
-     - 5.97
+     - 4.21
+     - 5.995
      - us
-     - schematic, R1
+     - schematic, R4
      - at most 6, met
    * - Supply current
      - tt, running and calibrating
-     - 660
+     - 615.6
      -
-     - 792
+     - 670.5
      - uA
-     - schematic, R1
-     - at most 800, met
+     - schematic, R4
+     - at most 800, met; budget 760, met
    * - Net lead of the gyrator at 1 MHz
      - small signal, codes 17, 32 and 58
-     - -0.44
-     - 0.75 to 1.59
-     - 1.59
+     - 0.24
+     - 0.83 to 1.19
+     - 1.79
      - deg
-     - extracted, R1
+     - extracted, R4
      - -0.8 to 2.7 (slow corners -0.6 to 2.0), met
    * - Net lead of the gyrator at 1 MHz, large signal
      - 200 mV peak at the tank, codes 17 and 32
-     - 1.40
-     - 2.05 to 2.64
-     - 3.55
+     - 1.05
+     - 1.37 to 1.85
+     - 2.79
      - deg
-     - extracted, R1
-     - -0.8 to 2.7 at tt and ff_cold, met; -0.6 to 2.0 at the slow corners, missed (2.55 ss_hot, 3.55 ss_cold)
+     - extracted, R4
+     - -0.8 to 2.7 at tt and ff_cold, met; -0.6 to 2.0 at the slow corners, missed at ss_cold (2.15 and 2.79)
    * - Net lead, large signal, code 58
      - slow corners
-     - 1.55
+     - 1.17
      -
-     - 2.47
+     - 2.38
      - deg
-     - extracted, R1
+     - extracted, R4
      - -0.6 to 2.0, missed at ss_cold
    * - Comparator delay
      - 200 mV peak 1 MHz sine, worst of rising and falling
-     - 4.25
-     - 4.25
-     - 6.31
+     - 2.89
+     - 3.75
+     - 4.42
      - ns
-     - schematic, R1
-     - at most 5, missed at ss_hot and ss_cold (5.87)
+     - schematic, R4
+     - at most 5, met
    * - Recovery from overload
      - 10 periods of 400 mV peak at f0, then 200 mV
-     - 0.001
-     - 0.01
-     - 886
+     - 0.002
+     - 0.019
+     - 924.7
      - mV
-     - extracted, R1
-     - at most 20, missed at ss_hot and ss_cold (846)
+     - extracted, R4
+     - at most 20, missed at ss_hot (906.4) and ss_cold
    * - DC error at the detector
      - tt, 3 sigma over six samples
      -
-     - 2.44
+     - 2.23
      -
      - mV
-     - extracted, R1
+     - extracted, R4
      - ±5, met
    * - 1 MHz spur at vbp while running
      - clock at its pin, vin quiet
-     - -243.1
-     - -228.2
-     - -228.2
+     - -234.2
+     - -224.3
+     - -224.3
      - dBV
-     - schematic, R1
+     - schematic, R4
      - at most -130, met
    * - Model against transistors, f0
      - largest difference over codes 1, 4, 9, 16, 25, 36, 49 and 63
-     - 0.43
-     - 0.43
-     - 0.97
+     - 0.20
+     - 0.32
+     - 0.37
      - %
-     - model and extracted, R1
+     - model and extracted, R4
      - at most 3, met
    * - Calibration residue over mismatch
      - worst of six block-bench samples
-     - -2.32
-     - -1.64
-     - -0.74
+     - -2.67
+     - -1.22
+     - -1.03
      - %
-     - model, R2
+     - model, R4
      - ±4, met
 
-THD, the follower loop's phase margin, the large-signal net lead at the slow corners, the overload
-recovery and the comparator delay are still missed after three recorded attempts each (Design
-failures), and they stand in signoff/pending with these figures. The calibration itself meets f0 at
-every corner and over both sets of mismatch samples, so the misses show as distortion, ringing after
-an overload and a small loss of loop margin.
+Noise at tt, ss_hot and ff_cold, THD at vbp and vlp at the slow corners, each follower's own THD
+and current gain, the overload recovery at the slow corners and the large-signal net lead at ss_cold
+are still missed, and they stand in signoff/pending with these figures and their recorded attempts
+(Design failures). The calibration itself meets f0 at every corner and over the three sets of
+mismatch samples, so the misses show as noise, distortion and ringing after an overload.
+
+Supply current by block
+-----------------------
+
+The supply bench meters each block's own supply at tt, running and calibrating (run R4). Each
+follower's unused copy sits on its own open rails, and B3 and the comparator are off while their
+state does not need them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Running (uA)
+     - Calibrating (uA)
+   * - Bias (rake_bias)
+     - 53.3
+     - 48.4
+   * - vcm driver
+     - 95.4
+     - 102.6
+   * - Tank and input switches
+     - 0.0
+     - 12.9
+   * - B1
+     - 69.8
+     - 76.8
+   * - F1
+     - 143.7
+     - 151.7
+   * - B2
+     - 69.8
+     - 79.0
+   * - F2
+     - 114.3
+     - 120.0
+   * - B3 (vlp)
+     - 69.3
+     - 1.6
+   * - High-pass
+     - 0.0
+     - 0.0
+   * - Comparator and its inverter
+     - 0.0
+     - 77.5
+   * - Whole circuit
+     - 615.6
+     - 670.5
 
 .. figure:: plot_response.png
 
    Gain from vin to vbp (solid) and to vlp (dashed) at each corner's calibrated code, from the
-   resonator bench's AC sweep in run R1.
+   resonator bench's AC sweep in run R4.
 
 .. figure:: plot_noise.png
 
-   Output noise density at vbp at the calibrated code, from the resonator bench's .noise in run R1.
+   Output noise density at vbp at the calibrated code, from the resonator bench's .noise in run R4.
    ngspice's devices are silent in transient, so this is the .noise estimate of the running circuit
    with the clock gated off.
 
@@ -403,8 +505,9 @@ ready are both high (asynchronous assert, synchronous release), and cal selects 
 at the input. After 8 cycles of ring-up each of the six steps, from bit 5 down to bit 0, lasts 19
 cycles. The trial bit is set at the step's first edge, the comparator's samples from edges 2 to 17
 are the 16 votes, and nine or more high votes (vbp leading, so f0 above the clock) clear the bit at
-edge 19. A result of 0 becomes 1. done rises at cycle 124, cal falls with it, vin is selected and
-the code holds until en falls. sat is high when the search ended at code 1 or 63.
+edge 19. A result of 0 becomes 1. done rises 124 cycles after en and ready, which is 125 cycles
+from enable at every corner in R4, cal falls with it, vin is selected and the code holds until en
+falls. sat is high when the search ended at code 1 or 63.
 
 .. list-table::
    :header-rows: 1
@@ -422,18 +525,18 @@ the code holds until en falls. sat is high when the search ended at code 1 or 63
 
 .. figure:: plot_calibration.png
 
-   vbp and the code from enable at tt, from the resonator bench's calibration transient in run R1.
+   vbp and the code from enable at tt, from the resonator bench's calibration transient in run R4.
    The search starts at code 32 and ends at code 33.
 
 The logic has a self-checking testbench in Icarus around a model of the phase detector (f0 against
 code, with noise on the votes from a fixed seed). Its 34 cases cover lead and lag in each code region,
 the comparator's sign, code 0 never taken, sat at both ends, en and ready falling in mid-search and
-the 128-cycle bound, and it reported 0 failures in R1. The reset test found 0 unknown or
-high-impedance outputs. rake_cal goes through the stock OpenROAD flow on sky130hd with the slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate. In R1 it placed
-and routed 152 cells on a 71.5 by 71.5 um die with no routing violation. The worst setup slack is
-797.58 ns at the slow corner and the worst hold slack is 0.211 ns at the fast corner (0.417 ns at
-the slow one).
+the 128-cycle bound, and it reported 0 failures in R4. The reset test found 0 unknown or
+high-impedance outputs in R4. rake_cal goes through the stock OpenROAD flow on sky130hd with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate. In R4 it
+routed with no violation, with a worst setup slack of 797.58 ns at the slow corner and a worst hold
+slack of 0.211 ns at the fast corner (0.417 ns at the slow one). A clean-clone run on commit a1713a5,
+with the same logic, placed and routed 152 cells on a 71.5 by 71.5 um die.
 
 Model of errors and noise
 -------------------------
@@ -457,40 +560,39 @@ benches at the same corner (benches/model_*.sp and the comparator's own bench).
      - Noise, model and transistors at that code
      - Ladder unit and switch
    * - tt
-     - 0.43 %, 63
-     - 32, -1.71 %
-     - 150.1 and 151.0 uV rms
+     - 0.32 %, 1
+     - 33, -0.11 %
+     - 204.0 and 207.9 uV rms
      - 4999 and 48.6 ohm
    * - ss_hot
-     - 0.44 %, 63
-     - 56, -0.37 %
-     - 188.2 and 188.7 uV rms
+     - 0.25 %, 1
+     - 57, -0.22 %
+     - 237.0 and 239.5 uV rms
      - 5976 and 93.8 ohm
    * - ss_cold
-     - 0.97 %, 63
-     - 48, -0.86 %
-     - 111.6 and 114.5 uV rms
+     - 0.20 %, 9
+     - 50, +0.11 %
+     - 144.0 and 147.8 uV rms
      - 5491 and 105.4 ohm
    * - ff_cold
-     - 0.45 %, 63
-     - 18, -0.81 %
-     - 178.3 and 179.3 uV rms
+     - 0.37 %, 1
+     - 18, -0.93 %
+     - 222.7 and 227.2 uV rms
      - 4182 and 25.9 ohm
 
-The model picks the same code as the transistors at ss_hot and ff_cold and one code lower at tt
-and ss_cold, where the comparison of its detector phase against zero is closest. Noise depends on
-the code as well as on f0, because the amplifier's input noise of F1 meets the conductance of the
-legs that the code connects to X. At tt the model reads 165.1 uV at code 33 against the
-transistors' 165.9 uV.
+The model picks the same code as the transistors at all four corners in R4. Noise depends on the
+code as well as on f0, because the amplifier's input noise of F1 meets the conductance of the legs
+that the code connects to X. By the model's split at tt, F1 gives 164.7 uV of the 204.0 uV, F2
+95.2 uV, B1 49.0 uV and the vcm driver 46.5 uV.
 
 .. figure:: plot_code_table.png
 
    f0 at every code from the model (lines) and at eight codes from the transistors (points), from
-   the model bench in run R1.
+   the model bench in run R4.
 
 Over six mismatch samples of the block benches, the code that the model's calibration leaves spans
-28 to 35 at tt, 50 to 60 at ss_hot, 37 to 52 at ss_cold and 15 to 19 at ff_cold, and f0 ends
-between -2.32 and +0.11 % of the clock (run R2). In the model the search ends on the highest code
+32 to 36 at tt, 56 to 60 at ss_hot, 48 to 54 at ss_cold and 17 to 20 at ff_cold, and f0 ends
+between -2.67 and +0.13 % of the clock (model_residue bench, run R4). In the model the search ends on the highest code
 whose detector phase reads a lag, so quantisation puts f0 up to one code step below the detector's
 balance.
 
@@ -498,13 +600,14 @@ Layout
 ------
 
 rake_core, the first follower with its ladder, is drawn by layout/rake_core.tcl in Magic from the
-netlists. The ladder units are interdigitated with dummies at both ends. In R1 the cell passes DRC
-and LVS (135 devices, 13 ports), is 219.07 by 214.26 um (46508 um² by the sign-off's area), and
-carries 3085 fF of extracted wiring capacitance. The whole-circuit benches use the extracted
+netlists. The ladder units are interdigitated with dummies at both ends. In R4 the cell passes DRC
+and LVS (137 devices, 17 ports), is 216.40 by 254.06 um (54977 um² by the sign-off's area), and
+carries 3887 fF of extracted wiring capacitance. The whole-circuit benches use the extracted
 netlist. The other blocks are not drawn yet.
 
 .. figure:: rake_core_layout.png
 
    rake_core as drawn, generated by layout/rake_core_png.py from the GDS.
 
-The plots above are made by doc/plots.py from the run folders of R1, and each names that run.
+The plots above are made by doc/plots.py from the run folders of R4, and each names that run. The
+layout picture is made from the GDS of the same commit.

@@ -12,7 +12,8 @@ what was built. Cases E1 to E9 come from one reviewer who had only the specifica
 with its revision after the drawn core (the follower's loop and output stage, the supply split, B3
 off while calibrating), reading the follower as first rebuilt, with the output pair at 15 uA, the
 capacitor and zero at X and both outputs' copies in each follower. Case E10 is the vcm driver's
-budget, which the revision asks to be re-derived here.
+budget, which the revision asks to be re-derived here. Case E11 is the followers' start-up against the tank's
+release, which the startup row found after the revision.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +197,8 @@ budget, which the revision asks to be re-derived here.
        bring it back without putting the small-signal lead at the slow corners below its window.
      - serious
      - None in this change beyond the output stage: the amplitude dependence of the lead fell
-       (inductor_large at ss_cold from 2.47 to 3.55 deg to @LARGE_SC@), but not into the window
+       (inductor_large at ss_cold from 2.47 to 3.55 deg to 2.15 to 2.79 deg, run R4 of the datasheet),
+       but not into the window
        (Design failures, Large-signal lead).
      - ``inductor_phase_large_slow`` and ``inductor_phase_large_high`` rows (inductor_large bench,
        every corner); ``inductor_phase`` rows for the small-signal window
@@ -205,7 +207,10 @@ budget, which the revision asks to be re-derived here.
        noise, which the change does not re-estimate: about 172 uV at tt and 194 to 219 uV at ss_hot
        by the reviewer's scaling, against 200 uV.
      - serious
-     - Measured, not estimated: @NOISE@ (resonator bench, four corners).
+     - Measured, not estimated: 207.9 uV at tt, 239.5 uV at ss_hot, 147.8 uV at ss_cold and 227.2 uV
+       at ff_cold (resonator bench, run R4 of the datasheet), so the row is missed at three corners.
+       Three recorded attempts did not bring it back without costing THD or the lead (Design
+       failures, Noise with the output pair at 15 uA); the row stands in signoff/pending.
      - ``noise`` row at every corner
    * - E4
      - F1's zn offset current has a sigma of about 1 uA (the nfet copy's 2 um^2 dominates) against the
@@ -225,7 +230,9 @@ budget, which the revision asks to be re-derived here.
      - None. The gain error is X's impedance over the ladder's output resistance at X, so it is largest
        at code 63; holding 1 % there needs about three times the loop gain at 1 MHz. The capacitor is
        4.0 pF, in series with 3 kohm, because 3 pF left 47.0 deg of margin at ff_cold (Design
-       failures, Loop margin with the wider output pair). Both stand in signoff/pending.
+       failures, Loop margin with the wider output pair). The gain rows stand in signoff/pending; at
+       ff_cold, with 55 ohm at X, zn still reads 1.019 to 1.030, so a systematic copy error adds to
+       the impedance term, and its cause is not yet found.
      - ``follower_gain`` row (follower_loop bench, gain_zn and gain_zp at codes 1, 32 and 63, every
        corner)
    * - E6
@@ -273,3 +280,14 @@ budget, which the revision asks to be re-derived here.
        resonator benches run with the driver in place.
      - ``inductor_phase`` and ``inductor_phase_slow`` rows (inductor bench, every corner, with the
        vcm driver); ``buffer_pm`` row; ``supply`` bench
+   * - E11
+     - With the output pair at 15 uA and the larger compensation, both followers' X nodes rise about
+       660 mV above vcm for 0.7 us after enable at ss_hot, and the ready delay released the tank
+       before they settled, so start-up took 7.98 us at ss_hot against 6.
+     - serious
+     - The ready delay capacitor is 3 pF (tau about 1 us), so the tank is released after the
+       followers settle: 5.21 us at ss_hot and 5.995 us after the supply ramp at ss_cold, the
+       slowest case (startup bench, run R4 of the datasheet; Design failures, Follower start-up
+       against the tank release). The later ready
+       leaves the calibration at 125 cycles at every corner.
+     - ``startup`` row (enable and supply ramp, every corner); ``lock_cycles`` row

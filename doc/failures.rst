@@ -44,7 +44,9 @@ THD at ss_hot
    gave -33.8 dB. With the high-pass of 2.5 us and the follower's copies at twice the area the
    extracted core gives -36.0 dB at ss_hot (code 56) and -39.0 dB at ss_cold (code 49), and -45.2
    and -49.1 dB at tt and ff_cold (the resonator bench with the extracted core on commit 583f0d9,
-   four corners with six samples each). Open.
+   four corners with six samples each). With the output pair at 15 uA (Follower, Output pair at
+   5 uA) run R4 of the datasheet reads -41.9 dB at ss_hot and -39.1 dB at ss_cold; the source is
+   now F1's zn output stage at ss_cold (Follower, Output stage at ss_cold). Open at ss_cold.
 
 Overload
    With 400 mV peak at f0 for 10 periods, the resonator at tt, ss_hot and ss_cold went rail to rail
@@ -139,6 +141,18 @@ Tank ringing after precharge
    overshooting by 40 mV. The resonator then rang for 5 us and start-up took 6.0 us. Fix: ready is
    delayed by an RC of about 0.7 us inside the bias block, and start-up fell to 3.5 us.
 
+Follower start-up against the tank release
+   With the output pair at 15 uA, its wider pfets and the larger compensation capacitors, both
+   followers' X nodes rose about 660 mV above vcm for 0.7 us after enable at ss_hot while their
+   loops slewed, and the ready delay of 0.7 us released the tank while they were still out. The tank
+   was left with about 330 mV and start-up took 7.98 us from enable at ss_hot, and 6.01 us after the
+   supply ramp at ss_cold (startup bench in a whole signoff run on commit 500130f); the commit before the follower
+   change read 5.24 to 5.55 us at ss_hot (a scratch run). Fix: the ready delay capacitor is 3 pF in
+   place of 2 pF, so the tank is released after the followers settle. A scratch run of the startup
+   deck with that capacitor read 3.71 and 4.21 us at tt, 5.21 and 4.28 us at ss_hot, 4.49 and
+   5.995 us at ss_cold and 2.55 and 3.14 us at ff_cold (enable and supply ramp); 4 pF read 5.62 us
+   at ss_hot and 6.05 us after the ramp at ss_cold, because the later release rings after the ramp.
+
 Follower
 --------
 
@@ -201,7 +215,9 @@ Extracted loop margin
    output gates' wiring grew to 88 and 120 fF along the longer rows. A placement that keeps each
    inner net's devices side by side is the fix still to make. With the output devices and copies at
    twice the area and the compensation retuned (Copy mismatch) the margin is 47.5 deg at ff_cold and
-   51.1 deg at tt (follower_loop bench on commit 583f0d9, the extracted core). Open.
+   51.1 deg at tt (follower_loop bench on commit 583f0d9, the extracted core). The capacitor and
+   zero at X (Follower, Loop margin with the wider output pair) met the row: 56.8 deg at ff_cold and
+   60.3 deg at tt in run R4 of the datasheet, with the same placement.
 
 Noise at ss_hot, extracted
    With the extracted core, V_BP noise at ss_hot is 212 uV against 200 (resonator bench, code 57),
@@ -270,7 +286,10 @@ Copy mismatch
    583f0d9, four corners with six samples each). Open for THD over mismatch. The same run with six
    samples at ss_cold, where no row asks for them, gives f0 from -5.19 to +6.13 % and THD up to
    -31.0 dB, and at ff_cold f0 down to -4.25 %: the copies still move the calibrated f0 by more than
-   the limit there. Open.
+   the limit there. With the output pair and copies at 15 uA and the zn path's like low-Vt mirrors
+   (Output pair at 5 uA), run R4 of the datasheet reads THD over the tt samples from -53.0 to
+   -43.4 dB and f0 over the six ss_cold samples, now a row of the project's own, from -2.78 to
+   +1.75 %; both rows are met.
 
 Output pair at 5 uA
    The output pair and its copies idled at 5 uA for peaks of 25 to 45 uA, and F1's zn current
@@ -327,6 +346,28 @@ Unused copies
    rails to vdd and vss and leaves the unused pair open, so the unused copy idles at zero and its
    gates see only the small capacitance of its floating source and drain. The layout plan matches
    the devices on those rails with the output pair as before.
+
+Noise with the output pair at 15 uA
+   With the output pair at 15 uA, the capacitor and zero at X and the unused copies off, V_BP noise
+   is 207.9 uV at tt (code 33), 239.5 uV at ss_hot (code 57) and 227.2 uV at ff_cold (code 18)
+   against 200, and 147.8 uV at ss_cold (resonator bench with the extracted core, a whole signoff run
+   on commit 500130f), against 165.9, 188.7, 179.3 and 130.4 uV before the output pair was changed. A .noise run at ss_hot and code 57 on the second
+   attempt's netlist, grouped by device, puts F1 first: its preamplifier pair at 61 uV each, the
+   preamplifier's pfet loads at about 50 uV each, the output nfet and its copy at 45 and 42 uV each,
+   and the zn mirror at 35 uV each; F2, the vcm driver and B1 follow. Three attempts were recorded,
+   each as a scratch run of the resonator's noise deck at the corner's calibrated code on the
+   extracted core, with the gain at f0 read from the same deck's AC sweep. The zn mirror with a
+   lower gm for its current (MND, MNE nfet_01v8_lvt W 3, L 3; MPD, MPE W 6, L 2) read 194.7 uV at tt
+   but 236.7 uV at ss_hot and 205.5 uV at ff_cold, where its flicker noise grew, and F1's zn THD
+   at ss_hot fell to -17.1 dB (follower_large bench), because the mirror's gate-source voltage took
+   zn's headroom. The same mirror with the output pair at 10 uA read 186.5 uV at tt, 241.8 uV at
+   ss_hot and 192.9 uV at ff_cold; at ss_hot the gain at f0 rose to +1.55 dB, the margin fell to
+   55.2 deg, the small-signal lead to -1.56 deg and F2's zp THD to -34.6 dB. The output pair at 7
+   and 5 uA read 258.6 and 307.7 uV at ss_hot, with +2.9 and +5.8 dB at f0, because the lead moves
+   with the output pair's transconductance. None was kept; the noise row stands in signoff/pending.
+   The preamplifier pair already runs near weak inversion (Noise at ss_hot, extracted), so what
+   remains is more preamplifier current or degeneration of the output copies, both of which cost
+   the headroom that the slow corners lack.
 
 Buffer and vcm driver
 ---------------------
@@ -472,6 +513,27 @@ Noise plots after several analyses
 Loop variable in a file name
    ``wrdata ac_$value.txt`` inside a ``foreach`` loop is read as the variable ``value.txt``, and the
    whole-circuit deck of the model stopped at its first code. Fix: ``ac_{$value}.txt``.
+
+Calibration transient step
+   The resonator's calibration deck took about 7 of each resonator run's 10 minutes, and a whole CI
+   run took 227.6 CPU minutes, which would not end within 120 minutes on 2 cores. Fix (commit
+   500130f): the transient steps at 25 ns in place of 5 ns with KLU, saves only the nodes that the
+   bench reads, and restores ngspice's trtol of 7, which it lowers to 1 for a deck with A devices.
+   The codes were compared with the deck alone (its code, dc error and V_BP offset, through the
+   bench's own calibration reader) on commit 500130f with the extracted core, once with the old
+   deck and once with the new, at the four corners and at the six CI samples of tt, ss_hot and
+   ss_cold. 23 of the 24 runs give the same code: tt 33, ss_hot 57, ss_cold 50 and ff_cold 18; ss_hot
+   samples 58, 58, 58, 58, 58 and 56; ss_cold samples 50, 49, 52, 50, 50 and 47; tt samples 1 to 4
+   and 6 34, 33, 34, 33 and 32. The dc error moves by at most 0.05 mV and the V_BP offset by at most
+   0.24 mV. tt sample 5 reads 33 with the old deck and 34 with the new: at trial 34 its detector
+   output at the clock edges is +4.2 mV with the old deck and +2.2 mV with the new, against that
+   sample's comparator offset of about 3 mV, so the bit's vote is a near tie that the step decides.
+   Since f0 goes as the square root of the code, one code moves f0 by about 1.5 %; run R4 of the
+   datasheet reads that sample's f0 at code 34 within the tt samples' -0.36 to +0.76 %, so at code
+   33 it would lie between about -1.9 and -0.7 %, inside the limit. The resonator's AC deck was not run at code 33. With
+   8 to 10 runs sharing 8 cores, one calibration took 385 to 589 s with the old deck and 103 to 260 s
+   with the new. The row's samples stay calibrated on transistors; the change stands, and the tie at
+   tt sample 5 is a known difference between the two decks.
 
 Model
 -----

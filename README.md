@@ -19,47 +19,55 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from `signoff run` on both configurations in a clean clone of commit a1713a5 with an empty HOME (the table is that run's spec/table.md for signoff/rake_tune.toml), and doc/datasheet.rst gives the same run's figures with their minimum, typical and maximum. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner, with no runaway at 200 mV, and meets f0, noise, gain, swing, start-up and supply at all four corners, f0 over mismatch at tt and ss_hot, and the detector's DC error. The model agrees with the transistors on f0 within 0.97 % at eight codes at every corner, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. THD at ss_hot and ss_cold and over the tt samples, the follower loop's margin on the extracted core, the overload case, the large-signal lead at the slow corners and the comparator delay at the slow corners are still missed and stand in signoff/pending.
+The figures below come from run R4 of doc/datasheet.rst: `signoff run` on signoff/rake_tune.toml with the circuit of commit 5eda792 in the project's checkout (the table is that run's spec/table.md, with a Margin column added by doc/table_margin.py), and `signoff run` on signoff/rake_core.toml on commit 500130f, whose rake_core is the same. The margin is the distance from the least and greatest figures to the nearest limit, negative where the row is missed. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, follower_large, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner and over the mismatch samples at tt, ss_hot and ss_cold, and meets f0, gain, swing, start-up, supply within its 760 uA budget, the follower loop's margin at every code, the comparator delay, THD over the tt samples and the detector's DC error. The model agrees with the transistors on f0 within 0.37 % at eight codes at every corner and picks the same code, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. Noise at tt, ss_hot and ff_cold, THD at V_BP and V_LP at the slow corners, each follower's own THD and current gain, the overload case at the slow corners and the large-signal lead at ss_cold are still missed and stand in signoff/pending with their recorded attempts.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | 1.585 | % | ss_cold | -0.7085 | 1.585 | met on the schematic |
-| f0 after calibration, typical corner alone | at least -4, at most 4 | 0.5555 | % | tt | 0.5555 | 0.5555 | met on the schematic |
-| f0 after calibration, over mismatch | at least -4, at most 4 | -3.1713 | % | tt sample 6 | -3.1713 | 1.2053 | met on the schematic |
-| clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 124 | 125 | met on the schematic |
-| f0 at code 32 before calibration, from 1 MHz | no limit | -1.6259 | % | tt | -26.984 | 33.077 | measured on the schematic (stretch) |
-| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 188.69 | uV rms | ss_hot | 130.45 | 188.69 | met on the schematic |
-| V_BP noise, stretch goal | at most 100 | 188.69 | uV rms | ss_hot | 130.45 | 188.69 | missed on the schematic (stretch) |
-| THD at V_BP, 200 mV peak input at f0 | at most -40 | -35.981 | dB | ss_hot | -49.076 | -35.981 | missed on the schematic |
-| THD at V_BP, stretch goal | at most -50 | -35.981 | dB | ss_hot | -49.076 | -35.981 | missed on the schematic (stretch) |
-| V_BP gain at f0 | at least -1.5, at most 0.5 | 0.1459 | dB | ss_cold | -0.8501 | 0.1459 | met on the schematic |
-| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 293.41 | mV | ss_hot | 183.82 | 293.41 | met on the schematic |
-| phase margin of each follower loop, worst over both followers and codes | at least 55 | 47.493 | deg | ff_cold | 47.493 | 70.008 | missed |
-| phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 45.294 | deg | ss_cold | 45.294 | 74.488 | met on the schematic |
-| time from enable until every bias current and DC level has settled | at most 6 | 5.971 | us | ss_cold | 2.472 | 5.971 | met on the schematic |
-| supply current at typical, 1.8 V and 27 C | at most 800 | 791.95 | uA | tt | 660.32 | 791.95 | met on the schematic |
-| largest \|model - transistors\| f0 difference over eight codes | at most 3 | 0.9725 | % | ss_cold | 0.4271 | 0.9725 | met on the schematic |
-| self-checking logic bench | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners | at least 0 | 797.58 | ns | tt | 797.58 | 797.58 | met |
-| worst hold slack, slow and fast corners | at least 0 | 0.2108 | ns | tt | 0.2108 | 0.2108 | met |
-| routing violations of the placed and routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.595 | deg | tt | 0.74826 | 1.595 | met on the schematic |
-| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | -0.44024 | deg | ss_cold | -0.44024 | 1.3678 | met on the schematic |
-| comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 6.313 | ns | ss_hot | 1.733 | 6.313 | missed on the schematic |
-| buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | met on the schematic |
-| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 886.24 | mV | ss_hot | 0.0013 | 886.24 | missed on the schematic |
-| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -3.9004 | % | ss_hot sample 6 | -3.9004 | 2.2047 | met on the schematic |
-| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -36.446 | dB | tt sample 6 | -50.679 | -36.446 | missed on the schematic |
-| DC at the comparator's inputs during calibration, the largest mean over any step's votes, 3 sigma over mismatch | at least -5, at most 5 | 2.4423 | mV | tt, 3sigma of 6 samples | -1.7689 | 2.4423 | met on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 2.6415 | deg | tt | 1.8019 | 2.6415 | met on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 3.5521 | deg | ss_cold | 1.4035 | 3.5521 | missed on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 2.4678 | deg | ss_cold | 1.55 | 2.4678 | missed on the schematic |
-| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -228.19 | dBV | tt | -243.15 | -228.19 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
+|---|---|---|---|---|---|---|---|---|
+| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | -0.7823 | % | ff_cold | -0.7823 | 0.1424 | 3.218 | met on the schematic |
+| f0 after calibration, typical corner alone | at least -4, at most 4 | -0.1382 | % | tt | -0.1382 | -0.1382 | 3.862 | met on the schematic |
+| f0 after calibration, over mismatch | at least -4, at most 4 | 0.7582 | % | tt sample 1 | -0.3603 | 0.7582 | 3.242 | met on the schematic |
+| clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 125 | 125 | 3 | met on the schematic |
+| f0 at code 32 before calibration, from 1 MHz | no limit | -2.0468 | % | tt | -27.201 | 32.635 |  | measured on the schematic (stretch) |
+| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 239.49 | uV rms | ss_hot | 147.78 | 239.49 | -39.49 | missed on the schematic |
+| V_BP noise, stretch goal | at most 100 | 239.49 | uV rms | ss_hot | 147.78 | 239.49 | -139.5 | missed on the schematic (stretch) |
+| THD at V_BP, 200 mV peak input at f0 | at most -40 | -39.083 | dB | ss_cold | -49.115 | -39.083 | -0.917 | missed on the schematic |
+| THD at V_BP, stretch goal | at most -50 | -39.083 | dB | ss_cold | -49.115 | -39.083 | -10.92 | missed on the schematic (stretch) |
+| V_BP gain at f0 | at least -1.5, at most 0.5 | -1.0281 | dB | ss_cold | -1.0281 | -0.2451 | 0.4719 | met on the schematic |
+| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 314.58 | mV | ss_hot | 187.62 | 314.58 | 135.4 | met on the schematic |
+| phase margin of each follower loop, worst over both followers and codes | at least 55 | 56.772 | deg | ff_cold | 56.772 | 83.677 | 1.772 | met |
+| phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 46.83 | deg | ff_cold | 46.83 | 83.582 | 1.83 | met on the schematic |
+| time from enable until every bias current and DC level has settled | at most 6 | 5.995 | us | ss_cold | 2.547 | 5.995 | 0.005 | met on the schematic |
+| supply current at typical, 1.8 V and 27 C | at most 800 | 670.54 | uA | tt | 615.64 | 670.54 | 129.5 | met on the schematic |
+| largest \|model - transistors\| f0 difference over eight codes | at most 3 | 0.3673 | % | ff_cold | 0.2049 | 0.3673 | 2.633 | met on the schematic |
+| self-checking logic bench | at most 0 | 0 | failures | tt | 0 | 0 | 0 | met |
+| outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | 0 | met |
+| worst setup slack, slow and fast corners | at least 0 | 797.58 | ns | tt | 797.58 | 797.58 | 797.6 | met |
+| worst hold slack, slow and fast corners | at least 0 | 0.2108 | ns | tt | 0.2108 | 0.2108 | 0.2108 | met |
+| routing violations of the placed and routed logic | at most 0 | 0 | violations | tt | 0 | 0 | 0 | met |
+| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.1916 | deg | tt | 0.79798 | 1.1916 | 1.508 | met on the schematic |
+| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | 1.7942 | deg | ss_cold | 0.24117 | 1.7942 | 0.2058 | met on the schematic |
+| comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 4.419 | ns | ss_hot | 2.888 | 4.419 | 0.581 | met on the schematic |
+| buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | 0.00295 | met on the schematic |
+| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 924.74 | mV | ss_cold | 0.002 | 924.74 | -904.7 | missed on the schematic |
+| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -0.7221 | % | ss_hot sample 3 | -0.7221 | 0.3141 | 3.278 | met on the schematic |
+| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -43.384 | dB | tt sample 3 | -53.038 | -43.384 | 3.384 | met on the schematic |
+| DC at the comparator's inputs during calibration, the largest mean over any step's votes, 3 sigma over mismatch | at least -5, at most 5 | 2.2331 | mV | tt, 3sigma of 6 samples | -1.2344 | 2.2331 | 2.767 | met on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 1.8466 | deg | tt | 1.2678 | 1.8466 | 0.8534 | met on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 2.7891 | deg | ss_cold | 1.048 | 2.7891 | -0.7891 | missed on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 2.3808 | deg | ss_cold | 1.1662 | 2.3808 | -0.3808 | missed on the schematic |
+| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -224.35 | dBV | tt | -234.16 | -224.35 | 94.35 | met on the schematic |
+| f0 that the model's calibration leaves over six mismatch samples of the block benches, from quantisation and the detector's offset | at least -4, at most 4 | -2.6722 | % | ff_cold | -2.6722 | -1.0306 | 1.328 | met on the schematic |
+| THD of F1's zn current into C1 at 1 MHz, at the corner's calibrated code and 212 mV peak at V_BP | at most -50 | -30.966 | dB | ss_cold | -58.299 | -30.966 | -19.03 | missed |
+| THD of F2's zp current into the tank at 1 MHz, at V_C1's peak for 212 mV at V_BP | at most -50 | -34.691 | dB | ss_cold | -49.264 | -34.691 | -15.31 | missed |
+| f0 after calibration, over mismatch at ss_cold | at least -4, at most 4 | -2.7768 | % | ss_cold sample 3 | -2.7768 | 1.7539 | 1.223 | met on the schematic |
+| supply current at typical, 1.8 V and 27 C, running and calibrating, within its budget | at most 760 | 670.54 | uA | tt | 615.64 | 670.54 | 89.46 | met on the schematic |
+| THD at V_LP, 200 mV peak input at f0 | at most -40 | -37.989 | dB | ss_cold | -54.631 | -37.989 | -2.011 | missed on the schematic |
+| F1's zn current over the current into X at 1 MHz, at codes 1, 32 and 63, with C1 as its load | at least 0.99, at most 1.01 | 1.0569 |  | ss_hot | 1.0136 | 1.0569 | -0.0469 | missed |
+| F2's zp current over the current into X at 1 MHz, at codes 1, 32 and 63, with the tank as its load | at least 0.99, at most 1.01 | 1.0469 |  | ss_hot | 1.0004 | 1.0469 | -0.0369 | missed |
 
-The calibrated codes are 33 at tt (1005.6 kHz), 56 at ss_hot (997.2 kHz), 49 at ss_cold (1015.9 kHz) and 18 at ff_cold (992.9 kHz), from the same run's resonator bench. The supply current of 792 uA is taken while calibrating, with the clock injected and the comparator on; running, it is 660 uA. Each block receives 5 uA from the bias block. The model's calibration over six mismatch samples of its block benches leaves f0 between -2.32 % (ff_cold) and +0.11 % (ss_hot) of the clock, from `signoff sim signoff/rake_tune.toml model_residue` at the four corners on commit dc88a46; that row was added after the whole run.
+The calibrated codes are 33 at tt (998.6 kHz), 57 at ss_hot (996.3 kHz), 50 at ss_cold (1001.4 kHz) and 18 at ff_cold (992.2 kHz), from the resonator bench of run R4. The supply current at tt is 670.5 uA while calibrating, with the clock injected and the comparator on, and 615.6 uA running; doc/datasheet.rst gives each block's share. Each block receives 5 uA from the bias block. The model's calibration over six mismatch samples of its block benches leaves f0 between -2.67 % (ff_cold) and +0.13 % of the clock (model_residue bench, run R4).
 
-rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 219.07 by 214.26 um). The same run of `signoff run signoff/rake_core.toml` passes DRC and LVS (135 devices, 13 ports), extracts 3085 fF of wiring, and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors), but the follower loop on the extracted core has 47.5 deg of margin at ff_cold and 51.1 deg at tt against 55, from the wiring on the follower's inner nets. Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench and the ladder leg drawn as R by the model's agreement (21.4 to 21.6 % over the four corners in the same run); the nulling-resistor fault stays pending, because follower_pm already fails without it.
+rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 216.40 by 254.06 um). In run R4, `signoff run signoff/rake_core.toml` passes DRC and LVS (137 devices, 17 ports), extracts 3887 fF of wiring, meets the follower loop's margin on the extracted core (56.8 deg at ff_cold, the worst) and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors). Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench, the ladder leg drawn as R by the model's agreement, and the shorted nulling resistor by the follower loop's margin.
 
 ## Ports
 
@@ -82,14 +90,14 @@ rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png,
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: rake_follower, rake_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_highpass, rake_bias |
-| spice/ | rake_core (one follower with its ladder) and rake_analog (every analog block) |
+| spice/ | rake_core (one follower with its ladder; each output copy on its own rails, zpvdd and zpvss, znvdd and znvss, which rake_analog ties to vdd and vss for the used output and leaves open for the unused one) and rake_analog (every analog block) |
 | rtl/ | rake_cal, the calibration logic, the one-vector wrapper that ngspice's d_cosim loads, and under rtl/tb/ the self-checking testbench and the reset test |
 | layout/ | the Magic script that draws rake_core from the netlists, its placement plan and the layout picture's generator |
-| benches/ | ngspice decks: follower_loop, buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, the resonator's calibration, ac, large-signal and overload decks, and the model's block, noise and whole-circuit decks; crossings.toml for the crossing corners |
+| benches/ | ngspice decks: follower_loop, follower_large, buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, the resonator's calibration, ac, noise, large-signal and overload decks, and the model's block, noise and whole-circuit decks; crossings.toml for the crossing corners |
 | rake/ | measurement code (f0, phase, THD, noise, settling, code read-back, gyrator lead), the resonator bench, the model of errors and noise with its benches, and the logic and flow benches |
 | flow/ | rake_cal's configuration and constraints for the stock OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configurations (rake_tune of kind models, rake_core of kind analog), the locked limits and the pending list |
-| doc/ | the datasheet with its plots and their generator, design review findings, design failures, the crossings run and the layout picture |
+| doc/ | the datasheet with its plots and their generator, design review findings, design failures, the crossings run, the layout picture and the README table's margin column (table_margin.py) |
 
 ## Running
 

@@ -228,11 +228,14 @@ release, which the startup row found after the revision.
        the plan's ceiling of about 3.8 pF.
      - serious
      - None. The gain error is X's impedance over the ladder's output resistance at X, so it is largest
-       at code 63; holding 1 % there needs about three times the loop gain at 1 MHz. The capacitor is
+       at code 63; holding 1 % there needs about five times the loop gain at 1 MHz. The capacitor is
        4.0 pF, in series with 3 kohm, because 3 pF left 47.0 deg of margin at ff_cold (Design
        failures, Loop margin with the wider output pair). The gain rows stand in signoff/pending; at
        ff_cold, with 55 ohm at X, zn still reads 1.019 to 1.030, so a systematic copy error adds to
-       the impedance term, and its cause is not yet found.
+       the impedance term, and its cause is not yet found. X's impedance sits at a phase of about
+       140 deg, so its real part is negative and the ladder's conductance raises the gain with the
+       code; three compensation changes moved the phase to 128 to 132 deg and code 63 at ss_hot from
+       1.057 to 1.049 at best (Design failures, Current gain against the code).
      - ``follower_gain`` row (follower_loop bench, gain_zn and gain_zp at codes 1, 32 and 63, every
        corner)
    * - E6

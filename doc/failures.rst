@@ -369,6 +369,29 @@ Noise with the output pair at 15 uA
    remains is more preamplifier current or degeneration of the output copies, both of which cost
    the headroom that the slow corners lack.
 
+Current gain against the code
+   F1's zn current over the current into X reads 1.023, 1.028 and 1.057 at codes 1, 32 and 63 at
+   ss_hot, and F2's zp 1.014 to 1.047, against 1 +- 1 % (follower_loop bench with the extracted
+   core, in the clean-clone CI run on commit 585ceb0). At X the output pair takes the test current
+   less what flows into X's own admittance, the ladder's conductance G and the capacitor, so the
+   gain is 1 - Zx·(G + jωC). X's impedance there is 241 to 249 ohm at a phase of 138.5 to 139.8
+   deg, not the 90 deg of a plain integrator, because the amplifier from X to the output gates has
+   two integrators and lags about 140 deg at 1 MHz. Its real part is therefore negative, and the
+   ladder's conductance adds about 0.77·|Zx|·G: the rise from code 1 to code 63 (0.034) is that
+   term. Holding 1 % at code 63 needs the phase within about 5 deg of 90 at this impedance, or
+   about a fifth of the impedance at this phase. Three attempts were recorded, each as the
+   follower_loop bench at ss_hot on the extracted core drawn by the layout script from the changed
+   netlist. RZ0 at twice the length (the preamplifier's zero at half the frequency) read 130 to 132
+   deg and 1.022, 1.027 and 1.051, with 74.6 deg or more of margin. C0 at twice the area read 429
+   to 451 ohm and 1.035 to 1.089, because the preamplifier's gain at 1 MHz halves. RZ1 and RZ2 at
+   twice the length (the output gates' zeros at half the frequency) read 128 to 130 deg and 1.022,
+   1.026 and 1.049, but the margin at code 1 fell from 74.3 to 61.1 deg, which would leave ff_cold
+   below 55. None was kept. The fix lies in a compensation whose phase from X to the output gates
+   is near -90 deg at 1 MHz while its gain there holds, such as a local loop around the output pair.
+   The zn path also reads about 0.01 above zp at every code and corner (0.018 at ff_cold), through
+   its two mirrors; that cause is not found. The gain error scales F1's and F2's transconductance,
+   which the calibration takes up in its code, and the model reads the measured gain curves.
+
 Buffer and vcm driver
 ---------------------
 
@@ -529,8 +552,8 @@ Calibration transient step
    output at the clock edges is +4.2 mV with the old deck and +2.2 mV with the new, against that
    sample's comparator offset of about 3 mV, so the bit's vote is a near tie that the step decides.
    Since f0 goes as the square root of the code, one code moves f0 by about 1.5 %; run R4 of the
-   datasheet reads that sample's f0 at code 34 within the tt samples' -0.36 to +0.76 %, so at code
-   33 it would lie between about -1.9 and -0.7 %, inside the limit. The resonator's AC deck was not run at code 33. With
+   datasheet reads that sample's f0 at code 34 as +0.48 %, so at code 33 it would lie near -1.0 %,
+   inside the limit. The resonator's AC deck was not run at code 33. With
    8 to 10 runs sharing 8 cores, one calibration took 385 to 589 s with the old deck and 103 to 260 s
    with the new. The row's samples stay calibrated on transistors; the change stands, and the tie at
    tt sample 5 is a known difference between the two decks.

@@ -84,7 +84,24 @@ Large-signal lead
    element can serve, because it moves every code and amplitude together: at ss_cold the figures
    span -0.44 to 3.55 deg and at ss_hot -0.40 to 2.55 deg, wider than the slow window's 2.6 deg. The
    amplitude dependence itself must fall by at least 1.3 deg, which is a change to the follower's
-   output stage. Open at the slow corners.
+   output stage.
+
+   With the output pair at 15 uA and the capacitor and zero at X, run R4 of the datasheet reads
+   2.15 and 2.79 deg at ss_cold (codes 17 and 32) and 2.38 deg at code 58, against 1.38, 1.79 and
+   1.15 deg in small signal there and 0.66, 1.17 and 0.24 deg at ss_hot, where code 58 is nearest
+   the slow window's -0.6 deg. Four attempts were recorded on that circuit (commit 585ceb0), each
+   as the inductor_large bench at ss_cold and the inductor bench at ss_hot on the extracted core.
+   RLEAD at L 4.45 in place of 5.2 moved ss_cold's large-signal figures to 1.22, 1.86 and 1.45 deg,
+   which meets the rows, but moved ss_hot's small-signal lead by 1.02 deg to -0.36, 0.15 and -0.78
+   deg, below the window at code 58. Because ss_hot's small-signal figure moves about 1.1 times as
+   far as ss_cold's large-signal one, no length meets both: ss_cold needs at least 0.79 deg of
+   shift and ss_hot allows at most 0.84 deg, which is 0.77 deg at ss_cold. The output pair at
+   20 uA (MFNB1 W 1.79, MFPB1 W 18.7) read 1.66, 2.48 and 1.96 deg at ss_cold and -0.37 deg at
+   ss_hot and code 58, with the small-signal lead at ss_cold falling by as much (0.80, 1.33 and
+   0.41 deg), so the amplitude dependence did not fall, and F1's margin at ff_cold and code 63 fell
+   to 53.1 deg. RZ0 at twice its length (Output stage at ss_cold) read 1.89, 2.57 and 2.05 deg at
+   ss_cold and -0.25 deg at ss_hot and code 58, and at three times 1.70, 2.40 and 1.81 deg and
+   -0.57 deg, with 40.8 deg of margin at ff_cold. None was kept. Open at ss_cold.
 
 Detector DC error
    vbp - vcm during the last calibration step spread with a sigma of 11.9 mV over six tt samples.
@@ -327,7 +344,15 @@ Output stage at ss_cold
    bench, ss_cold). Two netlists with MNO and its copies at W 12 failed after extraction, where
    signoff read two extracted nfet_01v8 devices as lacking a node or a size; the cause in the
    layout script was not found, and the change was dropped. Settling C1 and the range code (below) was the third attempt.
-   Open.
+   A fourth and fifth raised the loop gain at 2 and 3 MHz through the preamplifier's zero, RZ0 at
+   twice and three times its length (31.4 and 47.1 um), each as scratch runs of single benches at
+   single corners on commit 585ceb0's circuit with the extracted core. At twice the length F1's and
+   F2's THD at ss_cold read -33.3 and -37.0 dB, at ss_hot -40.6 and -44.0 dB and at tt -48.1 and
+   -47.0 dB (follower_large), but THD at V_BP moved only from -39.1 to -39.4 dB at ss_cold and
+   V_LP's at ss_hot rose from -40.0 to -39.0 dB, because the lead fell and the gain at f0 there rose
+   from -0.25 to +0.12 dB (resonator bench at each corner). Three times the length read -34.9 and
+   -38.5 dB at ss_cold and -39.8 dB at V_BP, but F1's margin at ff_cold and code 1 fell to 40.8 deg.
+   Neither was kept. Open.
 
 C1 and the range code
    After calibration V_C1/V_BP = w0 C beta2 R2, so only a lower beta2 R2 lowers V_C1, and C1 beta1 R1

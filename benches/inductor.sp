@@ -32,7 +32,7 @@ xf1 vdd 0 ibf1 vcm vbp vdd vc1 c5 c4 c3 c2 c1 c0 xf1_zpvdd xf1_zpvss vdd 0 rake_
 xb2 vdd 0 ibb2 vc1 vc1b rake_buffer
 xf2 vdd 0 ibf2 vcm vc1b zl 0 r5 r4 r3 r2 r1 r0 vdd 0 xf2_znvdd xf2_znvss rake_core
 vprobe bp zl 0
-xb3 vdd 0 ibb3 vc1 vlp rake_buffer
+xb3 vdd 0 ibb3 vc1 vlp vlp rake_vlp_buffer
 xhp vdd 0 ready vcm vbp vbpd rake_highpass
 xcmp vdd 0 ibcmp cal vcm vbpd cmpn rake_comparator
 xcmpinv cmpn 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1

@@ -34,7 +34,7 @@ xb1 vdd_b1 0 ibb1 bp vbp rake_buffer
 xf1 vdd_f1 0 ibf1 vcm vbp vdd_f1 vc1 c5 c4 c3 c2 c1 c0 xf1_zpvdd xf1_zpvss vdd_f1 0 rake_core
 xb2 vdd_b2 0 ibb2 vc1 vc1b rake_buffer
 xf2 vdd_f2 0 ibf2 vcm vc1b bp 0 r5 r4 r3 r2 r1 r0 vdd_f2 0 xf2_znvdd xf2_znvss rake_core
-xb3 vdd_b3 0 ibb3 vc1 vlp rake_buffer
+xb3 vdd_b3 0 ibb3 vc1 vlp vlp rake_vlp_buffer
 xhp vdd_hp 0 ready vcm vbp vbpd rake_highpass
 xcmp vdd_cmp 0 ibcmp cal vcm vbpd cmpn rake_comparator
 xcmpinv cmpn 0 0 vdd_cmp vdd_cmp cmp sky130_fd_sc_hd__inv_1

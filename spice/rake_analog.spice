@@ -15,7 +15,7 @@ xb2 vdd vss ibb2 vc1 vc1b rake_buffer
 xf2 vdd vss ibf2 vcm vc1b bp vss r5 r4 r3 r2 r1 r0 vdd vss xf2_znvdd xf2_znvss rake_core
 
 * lowpass output
-xb3 vdd vss ibb3 vc1 vlp rake_buffer
+xb3 vdd vss ibb3 vc1 vlp vlp rake_vlp_buffer
 
 * phase detector, ac coupled, powered only while calibrating
 xhp vdd vss ready vcm vbp vbpd rake_highpass

@@ -113,7 +113,7 @@ def altered(old, new):
 
 @pytest.mark.parametrize("old, new", [
     ("xb2 vdd 0 ibb2 vc1 vc1b rake_buffer", "xb2 vdd 0 ibb2 vlp vc1b rake_buffer"),
-    ("xb3 vdd 0 ibb3 vc1 vlp rake_buffer\n", ""),
+    ("xb3 vdd 0 ibb3 vc1 vlp vlp rake_vlp_buffer\n", ""),
     ("xb1 vdd 0 ibb1 bp vbp rake_buffer", "xb1 vdd 0 ibb1 bp vbp rake_vcm"),
     ("vprobe bp zl 0", "vprobe bp zl 0\ncextra bp 0 1p"),
     ("vprobe bp zl 0", "vprobe bp zl 0\ncextra zl 0 1p"),

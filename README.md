@@ -89,7 +89,7 @@ rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png,
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: rake_follower, rake_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_highpass, rake_bias |
+| xschem/ | leaf cells: rake_follower, rake_buffer, rake_vlp_buffer, rake_vcm, rake_ladder, rake_tank, rake_comparator, rake_highpass, rake_bias |
 | spice/ | rake_core (one follower with its ladder; each output copy on its own rails, zpvdd and zpvss, znvdd and znvss, which rake_analog ties to vdd and vss for the used output and leaves open for the unused one) and rake_analog (every analog block) |
 | rtl/ | rake_cal, the calibration logic, the one-vector wrapper that ngspice's d_cosim loads, and under rtl/tb/ the self-checking testbench and the reset test |
 | layout/ | the Magic script that draws rake_core from the netlists, its placement plan and the layout picture's generator |

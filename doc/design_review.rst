@@ -13,7 +13,7 @@ with its revision after the drawn core (the follower's loop and output stage, th
 off while calibrating), reading the follower as first rebuilt, with the output pair at 15 uA, the
 capacitor and zero at X and both outputs' copies in each follower. Case E10 is the vcm driver's
 budget, which the revision asks to be re-derived here. Case E11 is the followers' start-up against the tank's
-release, which the startup row found after the revision.
+release, which the startup row found after the revision. Case E12 is B3's loop with the vlp pin's own loads.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +294,9 @@ release, which the startup row found after the revision.
        against the tank release). The later ready
        leaves the calibration at 125 cycles at every corner.
      - ``startup`` row (enable and supply ramp, every corner); ``lock_cycles`` row
+   * - E12
+     - B3 drives only the vlp pin. Without the ladder's 5 kohm its loop read 9.6 deg unloaded and
+       35.6 deg with 10 pF.
+     - serious
+     - Own cell, rake_vlp_buffer: 22 um Miller capacitors, 3 kohm and 5 pF damping.
+     - ``buffer_pm`` row, B3 cases

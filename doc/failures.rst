@@ -469,6 +469,35 @@ vcm driver margin at the lower idle current
    and 68 ohm at cross_ff_hot, and its noise 14.0, 17.3, 11.5 and 11.9 nV/rtHz. The budget that
    these are held to is re-derived from their effect on the lead (Design review findings, E10).
 
+vlp buffer margin with the pin's own loads
+   B3 was a copy of rake_buffer, whose Miller capacitors (18.5 um squares) and 23 kohm nulling
+   resistors were set with the ladder's 5 kohm to vcm on the output, a load that B1 and B2 drive and
+   B3 does not. With the vlp pin's loads alone B3 read 9.6 to 18.1 deg with no load, 15.4 to
+   23.0 deg with 50 kohm and 35.6 to 40.9 deg with 10 pF (buffer_loop at the four corners, commit
+   8ae8a73). With no resistive load the nulling zero holds the loop gain at about 10 dB from 10 to
+   50 MHz, so the crossover runs out to 90 to 140 MHz, past the poles of the output gates. With
+   10 pF the output pole sits near 5 MHz. The bench had passed because both of its rake_buffer cases
+   carry the ladder's resistor, and its closed-loop estimate of the return ratio does not hold for
+   an unloaded output, where the feedthrough from in to out is no longer small. Four attempts were
+   read by Tian's method on copies of the cell at the four corners, with no load, 1 pF, 10 pF and
+   10 pF with 50 kohm, together with B3's own THD for a 1 MHz sine (scratch runs). Half the nulling
+   resistance gave 74 deg with no load but 23 deg with 10 pF at ss_cold. Miller capacitors of 30 um
+   squares with 14 kohm gave 57.6 deg at worst, but cut the loop gain at 1 MHz from 40 to 15 at
+   ss_cold, and B3's THD there at 350 mV rose from -45.3 to -37.3 dB. The output pair at two to six
+   times its 7.5 uA idle current held no more than 33 deg with 10 pF while the Miller capacitors
+   stayed as they were, because the crossover stays above the output pole. At four times the current
+   with 26 um capacitors it held 57.5 deg, for 22.5 uA more and a loop gain of 21 at 1 MHz. Shorter
+   mirror loads (W 4, L 1 for the n pair, W 2, L 2 for the p pair) gained 9 to 11 deg with 10 pF,
+   but with a damping branch B3's THD at ss_hot and 315 mV read -38.1 dB against -40.7 dB as built.
+   Fix: B3 is its own cell, rake_vlp_buffer, with Miller capacitors of 22 um squares and a damping
+   branch of 3 kohm (res_high_po W 1.41, L 13) and 5 pF from the output to vss, which gives the loop
+   above about 10 MHz the resistive load that the ladder gives B1 and B2. Its feedback gates sit on
+   a sense pin that rake_analog ties to vlp, so the bench breaks the loop there. The damping branch
+   carries about 8 uA at 1 MHz and 270 mV, and the loop gain at 1 MHz falls by about a third (26 in
+   place of 40 at ss_cold), so V_LP's THD at ss_cold rises from -38.0 to -36.4 dB while ss_hot reads
+   -40.15 dB in place of -39.99 dB (resonator bench at each corner, scratch runs on the mended
+   cell).
+
 Comparator
 ----------
 

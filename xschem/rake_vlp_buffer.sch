@@ -126,7 +126,7 @@ C {lab_pin.sym} 1820 270 0 1 {name=l56 lab=dn}
 C {lab_pin.sym} 1820 330 0 1 {name=l57 lab=tn}
 C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=sense}
 C {lab_pin.sym} 1820 300 0 1 {name=l59 lab=vss}
-T {matched to MN1, gate on the sense pin} 1760 360 0 0 0.2 0.2 {}
+T {matched to MN1, gate on sense} 1760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=MP3 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {lab_pin.sym} 620 570 0 1 {name=l72 lab=tp}
 C {lab_pin.sym} 620 630 0 1 {name=l73 lab=dp}
 C {lab_pin.sym} 580 600 0 0 {name=l74 lab=sense}
 C {lab_pin.sym} 620 600 0 1 {name=l75 lab=tp}
-T {matched to MP1, gate on the sense pin} 560 660 0 0 0.2 0.2 {}
+T {matched to MP1, gate on sense} 560 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=MN3 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -257,20 +257,20 @@ C {sky130_fd_pr/res_high_po.sym} 1500 900 0 0 {name=R1 W=0.69 L=50 model=res_hig
 C {lab_pin.sym} 1500 870 0 0 {name=l116 lab=out}
 C {lab_pin.sym} 1500 930 0 0 {name=l117 lab=zn}
 C {lab_pin.sym} 1480 900 0 0 {name=l118 lab=vss}
-T {zero against the largest load} 1460 960 0 0 0.2 0.2 {}
+T {zero against 10 pF} 1460 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R2 W=0.69 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l119 lab=out}
 C {lab_pin.sym} 1800 930 0 0 {name=l120 lab=zp}
 C {lab_pin.sym} 1780 900 0 0 {name=l121 lab=vss}
-T {zero against the largest load} 1760 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=C1 model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+T {zero against 10 pF} 1760 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 870 0 0 {name=l122 lab=zn}
 C {lab_pin.sym} 2100 930 0 0 {name=l123 lab=gn}
-T {miller, sets loop bandwidth} 2060 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+T {miller, sized for 10 pF} 2060 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l124 lab=zp}
 C {lab_pin.sym} 0 1230 0 0 {name=l125 lab=gp}
-T {miller, sets loop bandwidth} -40 1260 0 0 0.2 0.2 {}
+T {miller, sized for 10 pF} -40 1260 0 0 0.2 0.2 {}
 C {capa.sym} 300 1200 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 1170 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 300 1230 0 0 {name=l127 lab=vss}
@@ -328,6 +328,18 @@ C {lab_pin.sym} 600 1830 0 0 {name=l161 lab=vss}
 C {capa.sym} 900 1800 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 900 1770 0 0 {name=l162 lab=zp}
 C {lab_pin.sym} 900 1830 0 0 {name=l163 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R5 W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=l164 lab=out}
+C {lab_pin.sym} 1200 1830 0 0 {name=l165 lab=dmp}
+C {lab_pin.sym} 1180 1800 0 0 {name=l166 lab=vss}
+T {damps the loop with no pin load} 1160 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1800 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1770 0 0 {name=l167 lab=dmp}
+C {lab_pin.sym} 1500 1830 0 0 {name=l168 lab=vss}
+T {dc block for the damping} 1460 1860 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1800 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1770 0 0 {name=l169 lab=dmp}
+C {lab_pin.sym} 1800 1830 0 0 {name=l170 lab=vss}
 C {capa.sym} 0 2100 0 0 {name=Cw21 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 2070 0 0 {name=l171 lab=sense}
 C {lab_pin.sym} 0 2130 0 0 {name=l172 lab=vss}

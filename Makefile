@@ -34,7 +34,7 @@ resonator: all
 
 # outside CI: each block's shortest bench once at the crossings of the ranges
 CROSSINGS := cross_ss_cold,cross_ff_hot,cross_ss_rc_low,cross_ff_rc_high
-CROSSING_BENCHES := follower_loop buffer_loop comparator startup inductor
+CROSSING_BENCHES := follower_loop buffer_loop vlp_buffer_loop comparator startup inductor
 
 .PHONY: crossings
 

@@ -54,6 +54,9 @@ Benches
    * - rake_buffer and rake_vcm
      - ``buffer_loop``
      - ``buffer_pm``, ``buffer_range``
+   * - rake_vlp_buffer
+     - ``vlp_buffer_loop``
+     - ``vlp_buffer_pm``
    * - rake_comparator
      - ``comparator``
      - ``comparator_delay``
@@ -157,6 +160,11 @@ buffer_pm misses only at cross_ss_rc_low, in rake_buffer's own loop; buffer_rang
 cross_ff_hot; the net lead misses at cross_ss_rc_low (code 17) and cross_ff_rc_high. No block was
 mended for these runs. Each missed row stands in signoff/pending under the key of the crossings
 configuration (for example ``crossings:spec:follower_pm``) with its worst figure, so CI prints it.
+
+B3 (rake_vlp_buffer) and its bench, vlp_buffer_loop, came after that run. The bench was run alone at
+the four crossings on commit 1af43f5 (``signoff sim`` on benches/crossings.toml). Its worst load is
+10 pF at each crossing, with 53.9 deg at cross_ss_cold, 64.2 deg at cross_ff_hot, 47.9 deg at
+cross_ss_rc_low and 56.3 deg at cross_ff_rc_high, so ``vlp_buffer_pm`` is met at all four.
 
 Failures
 --------

@@ -155,8 +155,10 @@ Electrical characteristics
 
 The figures below come from run R4: ``signoff run`` on signoff/rake_tune.toml with the circuit of
 commit 5eda792, in the project's checkout, and ``signoff run`` on signoff/rake_core.toml on commit
-500130f, whose rake_core is the same. Minimum and maximum are taken over the four corners and
-typical is tt, unless the conditions say otherwise. Source says where a figure comes from.
+500130f, whose rake_core is the same. Rows whose source names R5 come from run R5, ``.ci/run`` on a
+clean clone of commit 1af43f5 with an empty HOME, where B3 is rake_vlp_buffer and the rest of the
+circuit is as in R4. Minimum and maximum are taken over the four corners and typical is tt, unless
+the conditions say otherwise. Source says where a figure comes from.
 *Extracted* means the whole circuit with rake_core as the extracted netlist of its layout (wiring
 capacitance only) and every other block as its schematic with estimated wire loads. *Schematic*
 means a block bench on schematics. *Model* means the model of errors and noise built from the block
@@ -232,13 +234,13 @@ that run, and every unmet limit is printed as missed.
      - extracted, R4
      - at most -40, missed at ss_cold (ss_hot -41.9)
    * - THD at vlp
-     - 200 mV peak at f0
+     - 200 mV peak at f0, vlp unloaded
      - -54.6
-     - -51.2
-     - -38.0
+     - -51.0
+     - -36.4
      - dB
-     - extracted, R4
-     - at most -40 (project), missed at ss_cold and ss_hot (-39.99)
+     - extracted, R5
+     - at most -40 (project), missed at ss_cold (ss_hot -40.15, met)
    * - THD at vbp over mismatch
      - six samples at tt
      - -53.0
@@ -327,14 +329,23 @@ that run, and every unmet limit is printed as missed.
      - dB
      - extracted, R4
      - at most -50 (project), missed at every corner
-   * - Buffer loop phase margin
-     - worst over its loads
+   * - Buffer loop phase margin, B1, B2 and vcm driver
+     - worst over the ladder with the comparator's input, the ladder with 10 pF and 50 kohm, and
+       0 and 50 pF on vcm
      - 46.8
      - 49.0
      - 52.3
      - deg
-     - schematic, R4
+     - schematic, R5
      - at least 45, met
+   * - Buffer loop phase margin, B3 (vlp)
+     - worst over no load, 10 pF, 50 kohm, and 10 pF with 50 kohm on vlp
+     - 54.2
+     - 56.5
+     - 59.8
+     - deg
+     - schematic, R5
+     - at least 45 (project), met
    * - Buffer gain over vcm ± 400 mV
      - ss_cold (1.62 V, -40 C)
      -
@@ -432,7 +443,7 @@ that run, and every unmet limit is printed as missed.
      - model, R4
      - ±4, met
 
-Noise at tt, ss_hot and ff_cold, THD at vbp and vlp at the slow corners, each follower's own THD
+Noise at tt, ss_hot and ff_cold, THD at vbp and vlp at ss_cold, each follower's own THD
 and current gain, the overload recovery at the slow corners and the large-signal net lead at ss_cold
 are still missed, and they stand in signoff/pending with these figures and their recorded attempts
 (Design failures). The calibration itself meets f0 at every corner and over the three sets of

@@ -295,8 +295,7 @@ release, which the startup row found after the revision. Case E12 is B3's loop w
        leaves the calibration at 125 cycles at every corner.
      - ``startup`` row (enable and supply ramp, every corner); ``lock_cycles`` row
    * - E12
-     - B3 drives only the vlp pin. Without the ladder's 5 kohm its loop read 9.6 deg unloaded and
-       35.6 deg with 10 pF.
+     - B3 drives only the vlp pin, so without the ladder's 5 kohm its loop read 9.6 deg unloaded.
      - serious
      - Own cell, rake_vlp_buffer: 22 um Miller capacitors, 3 kohm and 5 pF damping.
-     - ``buffer_pm`` row, B3 cases
+     - ``vlp_buffer_pm`` row, every corner

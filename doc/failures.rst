@@ -492,11 +492,13 @@ vlp buffer margin with the pin's own loads
    Fix: B3 is its own cell, rake_vlp_buffer, with Miller capacitors of 22 um squares and a damping
    branch of 3 kohm (res_high_po W 1.41, L 13) and 5 pF from the output to vss, which gives the loop
    above about 10 MHz the resistive load that the ladder gives B1 and B2. Its feedback gates sit on
-   a sense pin that rake_analog ties to vlp, so the bench breaks the loop there. The damping branch
-   carries about 8 uA at 1 MHz and 270 mV, and the loop gain at 1 MHz falls by about a third (26 in
-   place of 40 at ss_cold), so V_LP's THD at ss_cold rises from -38.0 to -36.4 dB while ss_hot reads
-   -40.15 dB in place of -39.99 dB (resonator bench at each corner, scratch runs on the mended
-   cell).
+   a sense pin that rake_analog ties to vlp, so the bench breaks the loop there. B3 then reads
+   78.1 to 87.0 deg with no load, 54.2 to 59.8 deg with 10 pF, 81.5 to 89.2 deg with 50 kohm and
+   54.9 to 61.0 deg with both at the four corners (vlp_buffer_loop, run R5 of the datasheet), and at
+   least 47.9 deg at the four crossings (Crossings of the ranges). The damping branch carries about
+   8 uA at 1 MHz and 270 mV, and the loop gain at 1 MHz falls by about a third (26 in place of 40 at
+   ss_cold), so V_LP's THD at ss_cold rises from -38.0 to -36.4 dB, while ss_hot reads -40.15 dB in
+   place of -39.99 dB (resonator bench, runs R4 and R5). The thd_vlp row stays open at ss_cold.
 
 Comparator
 ----------

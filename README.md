@@ -19,55 +19,56 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from run R4 of doc/datasheet.rst: `signoff run` on signoff/rake_tune.toml with the circuit of commit 5eda792 in the project's checkout (the table is that run's spec/table.md, with a Margin column added by doc/table_margin.py), and `signoff run` on signoff/rake_core.toml on commit 500130f, whose rake_core is the same. The margin is the distance from the least and greatest figures to the nearest limit, negative where the row is missed. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, follower_large, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner and over the mismatch samples at tt, ss_hot and ss_cold, and meets f0, gain, swing, start-up, supply within its 760 uA budget, the follower loop's margin at every code, the comparator delay, THD over the tt samples and the detector's DC error. The model agrees with the transistors on f0 within 0.37 % at eight codes at every corner and picks the same code, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. Noise at tt, ss_hot and ff_cold, THD at V_BP and V_LP at the slow corners, each follower's own THD and current gain, the overload case at the slow corners and the large-signal lead at ss_cold are still missed and stand in signoff/pending with their recorded attempts.
+The figures below come from run R5 of doc/datasheet.rst: `.ci/run` on a clean clone of commit 1af43f5 with an empty HOME, which runs `signoff run` on signoff/rake_tune.toml and on signoff/rake_core.toml (the table is the first one's spec/table.md, with a Margin column added by doc/table_margin.py). The margin is the distance from the least and greatest figures to the nearest limit, negative where the row is missed. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, follower_large, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner and over the mismatch samples at tt, ss_hot and ss_cold, and meets f0, gain, swing, start-up, supply within its 760 uA budget, the follower loop's margin at every code, the comparator delay, THD over the tt samples and the detector's DC error. The model agrees with the transistors on f0 within 0.37 % at eight codes at every corner and picks the same code, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. The buffer margin row reads the copies of rake_buffer that stand for B1 and B2, each into the ladder, and the vcm driver. B3 (rake_vlp_buffer) has its own row with the vlp pin's loads alone (none, 10 pF, 50 kohm, and 10 pF with 50 kohm), and its worst is 54.2 deg with 10 pF at ff_cold. Noise at tt, ss_hot and ff_cold, THD at V_BP and V_LP at ss_cold, each follower's own THD and current gain, the overload case at the slow corners and the large-signal lead at ss_cold are still missed and stand in signoff/pending with their recorded attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | -0.7823 | % | ff_cold | -0.7823 | 0.1424 | 3.218 | met on the schematic |
-| f0 after calibration, typical corner alone | at least -4, at most 4 | -0.1382 | % | tt | -0.1382 | -0.1382 | 3.862 | met on the schematic |
-| f0 after calibration, over mismatch | at least -4, at most 4 | 0.7582 | % | tt sample 1 | -0.3603 | 0.7582 | 3.242 | met on the schematic |
+| f0 after calibration, from the 1 MHz clock | at least -4, at most 4 | -0.7805 | % | ff_cold | -0.7805 | 0.1471 | 3.22 | met on the schematic |
+| f0 after calibration, typical corner alone | at least -4, at most 4 | -0.1351 | % | tt | -0.1351 | -0.1351 | 3.865 | met on the schematic |
+| f0 after calibration, over mismatch | at least -4, at most 4 | -1.0737 | % | tt sample 5 | -1.0737 | 0.7614 | 2.926 | met on the schematic |
 | clock cycles from enable until the code is final | at most 128 | 125 | cycles | tt | 125 | 125 | 3 | met on the schematic |
-| f0 at code 32 before calibration, from 1 MHz | no limit | -2.0468 | % | tt | -27.201 | 32.635 |  | measured on the schematic (stretch) |
-| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 239.49 | uV rms | ss_hot | 147.78 | 239.49 | -39.49 | missed on the schematic |
-| V_BP noise, stretch goal | at most 100 | 239.49 | uV rms | ss_hot | 147.78 | 239.49 | -139.5 | missed on the schematic (stretch) |
-| THD at V_BP, 200 mV peak input at f0 | at most -40 | -39.083 | dB | ss_cold | -49.115 | -39.083 | -0.917 | missed on the schematic |
-| THD at V_BP, stretch goal | at most -50 | -39.083 | dB | ss_cold | -49.115 | -39.083 | -10.92 | missed on the schematic (stretch) |
-| V_BP gain at f0 | at least -1.5, at most 0.5 | -1.0281 | dB | ss_cold | -1.0281 | -0.2451 | 0.4719 | met on the schematic |
-| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 314.58 | mV | ss_hot | 187.62 | 314.58 | 135.4 | met on the schematic |
+| f0 at code 32 before calibration, from 1 MHz | no limit | -2.0439 | % | tt | -27.199 | 32.639 |  | measured on the schematic (stretch) |
+| V_BP noise, 100 kHz to 10 MHz, at the calibrated code | at most 200 | 239.82 | uV rms | ss_hot | 147.92 | 239.82 | -39.82 | missed on the schematic |
+| V_BP noise, stretch goal | at most 100 | 239.82 | uV rms | ss_hot | 147.92 | 239.82 | -139.8 | missed on the schematic (stretch) |
+| THD at V_BP, 200 mV peak input at f0 | at most -40 | -39.084 | dB | ss_cold | -49.113 | -39.084 | -0.916 | missed on the schematic |
+| THD at V_BP, stretch goal | at most -50 | -39.084 | dB | ss_cold | -49.113 | -39.084 | -10.92 | missed on the schematic (stretch) |
+| V_BP gain at f0 | at least -1.5, at most 0.5 | -1.0105 | dB | ss_cold | -1.0105 | -0.2203 | 0.4895 | met on the schematic |
+| largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 315.3 | mV | ss_hot | 187.79 | 315.3 | 134.7 | met on the schematic |
 | phase margin of each follower loop, worst over both followers and codes | at least 55 | 56.772 | deg | ff_cold | 56.772 | 83.677 | 1.772 | met |
 | phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 46.83 | deg | ff_cold | 46.83 | 83.582 | 1.83 | met on the schematic |
 | time from enable until every bias current and DC level has settled | at most 6 | 5.995 | us | ss_cold | 2.547 | 5.995 | 0.005 | met on the schematic |
-| supply current at typical, 1.8 V and 27 C | at most 800 | 670.54 | uA | tt | 615.64 | 670.54 | 129.5 | met on the schematic |
-| largest \|model - transistors\| f0 difference over eight codes | at most 3 | 0.3673 | % | ff_cold | 0.2049 | 0.3673 | 2.633 | met on the schematic |
+| supply current at typical, 1.8 V and 27 C | at most 800 | 669.79 | uA | tt | 615.64 | 669.79 | 130.2 | met on the schematic |
+| largest \|model - transistors\| f0 difference over eight codes | at most 3 | 0.3676 | % | ff_cold | 0.2058 | 0.3676 | 2.632 | met on the schematic |
 | self-checking logic bench | at most 0 | 0 | failures | tt | 0 | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | 0 | met |
 | worst setup slack, slow and fast corners | at least 0 | 797.58 | ns | tt | 797.58 | 797.58 | 797.6 | met |
 | worst hold slack, slow and fast corners | at least 0 | 0.2108 | ns | tt | 0.2108 | 0.2108 | 0.2108 | met |
 | routing violations of the placed and routed logic | at most 0 | 0 | violations | tt | 0 | 0 | 0 | met |
-| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.1916 | deg | tt | 0.79798 | 1.1916 | 1.508 | met on the schematic |
-| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | 1.7942 | deg | ss_cold | 0.24117 | 1.7942 | 0.2058 | met on the schematic |
+| net lead of the gyrator at 1 MHz, codes 17, 32 and 58, with the real vcm driver | at least -0.8, at most 2.7 | 1.1698 | deg | tt | 0.78021 | 1.1698 | 1.53 | met on the schematic |
+| net lead of the gyrator at 1 MHz at the slow corners, codes 17, 32 and 58 | at least -0.6, at most 2 | 1.7702 | deg | ss_cold | 0.21271 | 1.7702 | 0.2298 | met on the schematic |
 | comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 4.419 | ns | ss_hot | 2.888 | 4.419 | 0.581 | met on the schematic |
 | buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | 0.00295 | met on the schematic |
-| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 924.74 | mV | ss_cold | 0.002 | 924.74 | -904.7 | missed on the schematic |
-| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -0.7221 | % | ss_hot sample 3 | -0.7221 | 0.3141 | 3.278 | met on the schematic |
-| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -43.384 | dB | tt sample 3 | -53.038 | -43.384 | 3.384 | met on the schematic |
-| DC at the comparator's inputs during calibration, the largest mean over any step's votes, 3 sigma over mismatch | at least -5, at most 5 | 2.2331 | mV | tt, 3sigma of 6 samples | -1.2344 | 2.2331 | 2.767 | met on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 1.8466 | deg | tt | 1.2678 | 1.8466 | 0.8534 | met on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 2.7891 | deg | ss_cold | 1.048 | 2.7891 | -0.7891 | missed on the schematic |
-| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 2.3808 | deg | ss_cold | 1.1662 | 2.3808 | -0.3808 | missed on the schematic |
-| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -224.35 | dBV | tt | -234.16 | -224.35 | 94.35 | met on the schematic |
+| phase margin of B3's boosted loop with the vlp pin's own loads: none, 10 pF, 50 kohm, 10 pF with 50 kohm | at least 45 | 54.166 | deg | ff_cold | 54.166 | 89.197 | 9.166 | met on the schematic |
+| largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 926.2 | mV | ss_cold | 0.002 | 926.2 | -906.2 | missed on the schematic |
+| f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -0.7169 | % | ss_hot sample 3 | -0.7169 | 0.318 | 3.283 | met on the schematic |
+| THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -43.379 | dB | tt sample 3 | -53.03 | -43.379 | 3.379 | met on the schematic |
+| DC at the comparator's inputs during calibration, the largest mean over any step's votes, 3 sigma over mismatch | at least -5, at most 5 | 2.2384 | mV | tt, 3sigma of 6 samples | -1.2434 | 2.2384 | 2.762 | met on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank, codes 17 and 32 | at least -0.8, at most 2.7 | 1.8252 | deg | tt | 1.2502 | 1.8252 | 0.8748 | met on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, codes 17 and 32 | at least -0.6, at most 2 | 2.7674 | deg | ss_cold | 1.0198 | 2.7674 | -0.7674 | missed on the schematic |
+| net lead of the gyrator at 1 MHz with 200 mV peak at the tank at the slow corners, code 58 | at least -0.6, at most 2 | 2.361 | deg | ss_cold | 1.1387 | 2.361 | -0.361 | missed on the schematic |
+| 1 MHz at V_BP while running, with the clock at its pin and vin quiet | at most -130 | -231.54 | dBV | ss_hot | -257.54 | -231.54 | 101.5 | met on the schematic |
 | f0 that the model's calibration leaves over six mismatch samples of the block benches, from quantisation and the detector's offset | at least -4, at most 4 | -2.6722 | % | ff_cold | -2.6722 | -1.0306 | 1.328 | met on the schematic |
 | THD of F1's zn current into C1 at 1 MHz, at the corner's calibrated code and 212 mV peak at V_BP | at most -50 | -30.966 | dB | ss_cold | -58.299 | -30.966 | -19.03 | missed |
 | THD of F2's zp current into the tank at 1 MHz, at V_C1's peak for 212 mV at V_BP | at most -50 | -34.691 | dB | ss_cold | -49.264 | -34.691 | -15.31 | missed |
-| f0 after calibration, over mismatch at ss_cold | at least -4, at most 4 | -2.7768 | % | ss_cold sample 3 | -2.7768 | 1.7539 | 1.223 | met on the schematic |
-| supply current at typical, 1.8 V and 27 C, running and calibrating, within its budget | at most 760 | 670.54 | uA | tt | 615.64 | 670.54 | 89.46 | met on the schematic |
-| THD at V_LP, 200 mV peak input at f0 | at most -40 | -37.989 | dB | ss_cold | -54.631 | -37.989 | -2.011 | missed on the schematic |
+| f0 after calibration, over mismatch at ss_cold | at least -4, at most 4 | -2.7713 | % | ss_cold sample 3 | -2.7713 | 1.7576 | 1.229 | met on the schematic |
+| supply current at typical, 1.8 V and 27 C, running and calibrating, within its budget | at most 760 | 669.79 | uA | tt | 615.64 | 669.79 | 90.21 | met on the schematic |
+| THD at V_LP, 200 mV peak input at f0 | at most -40 | -36.406 | dB | ss_cold | -54.573 | -36.406 | -3.594 | missed on the schematic |
 | F1's zn current over the current into X at 1 MHz, at codes 1, 32 and 63, with C1 as its load | at least 0.99, at most 1.01 | 1.0569 |  | ss_hot | 1.0136 | 1.0569 | -0.0469 | missed |
 | F2's zp current over the current into X at 1 MHz, at codes 1, 32 and 63, with the tank as its load | at least 0.99, at most 1.01 | 1.0469 |  | ss_hot | 1.0004 | 1.0469 | -0.0369 | missed |
 
-The calibrated codes are 33 at tt (998.6 kHz), 57 at ss_hot (996.3 kHz), 50 at ss_cold (1001.4 kHz) and 18 at ff_cold (992.2 kHz), from the resonator bench of run R4. The supply current at tt is 670.5 uA while calibrating, with the clock injected and the comparator on, and 615.6 uA running; doc/datasheet.rst gives each block's share. Each block receives 5 uA from the bias block. The model's calibration over six mismatch samples of its block benches leaves f0 between -2.67 % (ff_cold) and +0.13 % of the clock (model_residue bench, run R4).
+The calibrated codes are 33 at tt (998.6 kHz), 57 at ss_hot (996.4 kHz), 50 at ss_cold (1001.5 kHz) and 18 at ff_cold (992.2 kHz), from the resonator bench of run R5. The supply current at tt is 669.8 uA while calibrating, with the clock injected and the comparator on, and 615.6 uA running; doc/datasheet.rst gives each block's share. Each block receives 5 uA from the bias block. The model's calibration over six mismatch samples of its block benches leaves f0 between -2.67 % (ff_cold) and +0.13 % of the clock (model_residue bench, run R5).
 
-rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 216.40 by 254.06 um). In run R4, `signoff run signoff/rake_core.toml` passes DRC and LVS (137 devices, 17 ports), extracts 3887 fF of wiring, meets the follower loop's margin on the extracted core (56.8 deg at ff_cold, the worst) and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors). Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench, the ladder leg drawn as R by the model's agreement, and the shorted nulling resistor by the follower loop's margin.
+rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 216.40 by 254.06 um). In run R5, `signoff run signoff/rake_core.toml` passes DRC and LVS (137 devices, 17 ports), extracts 3887 fF of wiring, meets the follower loop's margin on the extracted core (56.8 deg at ff_cold, the worst) and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors). Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench, the ladder leg drawn as R by the model's agreement, and the shorted nulling resistor by the follower loop's margin.
 
 ## Ports
 

@@ -57,3 +57,26 @@ def test_every_net_has_a_wire_load(schematic):
 @pytest.mark.parametrize("cell", sorted(DRAWN))
 def test_drawn_cells_carry_no_estimated_wire_load(cell):
     assert not [card for card in cards(cell) if card.lower().startswith("cw")]
+
+
+# rake_vlp_buffer is rake_buffer with its feedback gates on a sense pin, its own Miller
+# capacitors and a damping branch; every other device must stay as in rake_buffer
+VLP_BUFFER_OWN = {"xc1", "xc2"}
+VLP_BUFFER_ADDED = {"xr5", "xc5", "cw20", "cw21"}
+
+
+def by_name(cell, rename=None):
+    found = {}
+    for card in cards(cell):
+        words = [rename.get(word, word) if rename else word for word in card.lower().split()]
+        found[words[0]] = words[1:]
+    return found
+
+
+def test_vlp_buffer_differs_from_rake_buffer_only_in_its_compensation():
+    base = by_name("rake_buffer")
+    variant = by_name("rake_vlp_buffer", rename={"sense": "out"})
+    assert set(variant) - set(base) == VLP_BUFFER_ADDED
+    assert set(base) <= set(variant)
+    changed = {name for name in base if base[name] != variant[name]}
+    assert changed == VLP_BUFFER_OWN

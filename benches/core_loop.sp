@@ -1,4 +1,4 @@
-core loop: phase margin of the follower loop inside rake_core, at codes 1, 15, 31, 32 and 63
+core loop: phase margin of the follower loop inside rake_core, at codes 1, 2, 15, 31, 32 and 63
 
 .param vcm = {vdd/2}
 
@@ -88,7 +88,7 @@ foreach f f1 f2
   alter vinj_{$f}off acmag = 1
 end
 
-foreach code 1 15 31 32 63
+foreach code 1 2 15 31 32 63
   * the code's six bits, high at vdd, onto the ladder of every copy
   let rest = $code
   foreach bit 5 4 3 2 1 0

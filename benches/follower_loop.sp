@@ -1,4 +1,4 @@
-follower loop: phase margin, x impedance and current gain of each follower inside rake_core, at codes 1, 15, 31, 32 and 63
+follower loop: phase margin, x impedance and current gain of each follower inside rake_core, at codes 1, 2, 15, 31, 32 and 63
 
 .param vcm = {vdd/2}
 
@@ -97,7 +97,7 @@ echo "offset_zn_ua = $&offset"
 let supply = v(vdd)
 set high = "$&supply"
 
-foreach code 1 15 31 32 63
+foreach code 1 2 15 31 32 63
   * the code's six bits, high at vdd, onto the ladder of every copy
   let rest = $code
   foreach bit 5 4 3 2 1 0

@@ -13,7 +13,8 @@ with its revision after the drawn core (the follower's loop and output stage, th
 off while calibrating), reading the follower as first rebuilt, with the output pair at 15 uA, the
 capacitor and zero at X and both outputs' copies in each follower. Case E10 is the vcm driver's
 budget, which the revision asks to be re-derived here. Case E11 is the followers' start-up against the tank's
-release, which the startup row found after the revision. Case E12 is B3's loop with the vlp pin's own loads.
+release, which the startup row found after the revision. Case E12 is B3's loop with the vlp pin's own loads. Case E13 is
+the followers' loop at the ends of supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -264,10 +265,12 @@ release, which the startup row found after the revision. Case E12 is B3's loop w
      - The margin is shown at codes 1, 32 and 63 only; the z outputs' resistance and the follower's
        start-up are not reported.
      - minor
-     - Codes 1 and 63 bound the ladder's output resistance at X (3R to 0.77R) and 32 sits between; the
-       follower_loop bench prints the z outputs' resistance at 1 kHz over vcm +- 0.4 V (rout_zn_mohm,
+     - The loop benches read codes 1, 2, 15, 31, 32 and 63: the ladder's output resistance at X (3R to
+       0.77R) and its legs' switch capacitance there both move the margin, which is least at the
+       single-leg codes and at those with the low bits all set (Design failures, Loop margin at the
+       ends of supply and temperature); the follower_output bench prints the z outputs' resistance at 1 kHz over vcm +- 0.4 V (rout_zn_mohm,
        rout_zp_mohm), and start-up is the whole circuit's row.
-     - ``follower_pm`` row; follower_loop bench's ``rout_zn_mohm`` and ``rout_zp_mohm`` (no row);
+     - ``follower_pm`` row; follower_output bench's ``rout_zn_mohm`` and ``rout_zp_mohm`` (no row);
        ``startup`` row at every corner
    * - E10
      - The vcm driver was held at 12 ohm at 1 MHz, which it does not reach (14.7 ohm at tt, 28 ohm at
@@ -299,3 +302,8 @@ release, which the startup row found after the revision. Case E12 is B3's loop w
      - serious
      - Own cell, rake_vlp_buffer: 22 um Miller capacitors, 3 kohm and 5 pF damping.
      - ``vlp_buffer_pm`` row, every corner
+   * - E13
+     - Fast, low R and C, 125 C, code 31: 42.1 deg; the zeros follow R and C, the crossover the transistors.
+     - serious
+     - None kept: the network that held 56.2 deg slowed start-up (Design failures). Pending.
+     - ``follower_pm_ends`` row

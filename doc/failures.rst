@@ -417,6 +417,44 @@ Current gain against the code
    its two mirrors; that cause is not found. The gain error scales F1's and F2's transconductance,
    which the calibration takes up in its code, and the model reads the measured gain curves.
 
+Loop margin at the ends of supply and temperature
+   With the supply and temperature at their ends, the follower's loop reads 42.1 deg at fast
+   transistors with low R and C, 1.62 V, 125 C and code 31 (43.3 at code 15, 47.0 at code 63),
+   44.7 deg at 1.98 V and 125 C, 49.0 and 54.2 deg fast and cold, and 51.2 deg typical at 1.62 V
+   and 125 C, against 55 (follower_pm_ends row, signoff sim of follower_loop on commit 002307b,
+   extracted core); at ff_cold itself code 31 reads 54.2 deg. The loop has two integrators, the
+   preamplifier's C0 and the output gates' CC1 and CC2, whose zeros with RZ0, RZ1 and RZ2 recover
+   the phase near crossover. The zeros follow R and C and sit highest with low R and C, while the
+   crossover follows the transistors and is lowest at 125 C; each ladder leg switched to X adds
+   its switches' capacitance, which with RCX's 3 kohm puts a pole near crossover at codes 15, 31
+   and 63. At about 7 MHz of crossover, slow transistors with high R and C read 60 deg and fast
+   ones with low R and C 42.5. Six attempts were recorded, none kept. The first five were scratch
+   runs of F1's loop on the extracted core with the values edited: CC1 and CC2 at 65 um squares
+   with C0 at 45 um read 58.0 deg at the worst, but cut the loop gain at 1 MHz 2.4 times (X 504 to
+   534 ohm at ss_hot, zn gain to 1.102, lag to 4.5 deg, about -2.6 deg of the gyrator's lead); a
+   plain 3.2 pF capacitor at X read 27.6 deg; RZ1 and RZ2 at 14 um read 57.1 deg fast and hot but
+   45.7 deg at code 1 with slow transistors, 1.98 V and -40 C, where that code crosses over at 44
+   MHz; the output pair, its copies and MFPB1 as regular-Vt pfets, for headroom above the output
+   gates, read 31.2 deg at fast, 1.62 V and -40 C on the schematic; a 0.2 pF capacitor across RZ0
+   read 51.2 deg fast and hot. The sixth was built and drawn (commit 25cb135): RZ0 at 28 kohm
+   (W 0.35, L 30), whose zero near 2.2 MHz adds lead below the lowest crossover while the gain at
+   1 MHz holds, and RCX at 0.9 kohm with CX as two 5.6 pF units, so the legs' capacitance sees a
+   lower resistance. Both followers then held 56.19 deg at the worst end (fast, 1.62 V, 125 C, code
+   31) and 56.32 deg at slow, 1.98 V, -40 C, code 2, and a scratch run of all 63 codes at the four
+   lowest ends read no lower, which is why code 2 joined the codes that the loop benches read. The
+   whole circuit in the clean-clone CI run on that commit (run R6) met every row it met before but
+   two: start-up at ss_hot took 7.70 us against 6, and V_LP's THD at ss_hot read -38.5 dB against
+   -40 (-40.15 before). With the new network the followers' X nodes, which rise about 640 mV
+   above vcm after enable, swing back through vcm to -146 mV just as ready releases the tank, and
+   the tank rings for 5.7 us (startup bench with the X nodes saved, a scratch copy). A 4 pF ready capacitor in place of 3 pF
+   (tau 1.33 us) brought ss_hot to 5.73 us but the supply ramp at ss_cold to 6.035 us against 6,
+   and a smaller X network loses the margin again (43.8 deg at code 1, slow, 1.98 V, -40 C with
+   5.6 pF, in a scratch run of F1's loop). R6 also read the noise 5 to 10 % higher (264.0 uV at ss_hot) and THD at V_BP at
+   ss_cold 1.2 dB worse (-37.9 dB), with the gain at f0 up to +0.40 dB at ss_hot (at most -0.22 dB
+   over the corners before).
+   The change was withdrawn; what remains is an X network that settles within the ready delay, or
+   a ready that waits for the followers.
+
 Buffer and vcm driver
 ---------------------
 
@@ -592,6 +630,19 @@ Noise plots after several analyses
 Loop variable in a file name
    ``wrdata ac_$value.txt`` inside a ``foreach`` loop is read as the variable ``value.txt``, and the
    whole-circuit deck of the model stopped at its first code. Fix: ``ac_{$value}.txt``.
+
+Operating point of many loop copies
+   follower_loop held 18 copies of rake_core and took about 350 s a corner, of which about 300 s
+   were three operating points: with that many copies ngspice's dynamic gmin stepping failed and
+   fell back to true gmin stepping at each analysis, while one copy alone converged in about a
+   second. Eight runs a CI run (four corners and the planted fault's four) made it about a quarter
+   of CI's CPU time. Nodesets on the follower's nets, at values set from the supply, did not
+   spare the gmin stepping, nor did more Newton iterations or other gmin steps. Fix (commit
+   002307b): four copies, F1 and F2 each biased and off, with the ladder code set from the
+   control section for each code in turn, and the held copies in their own deck, follower_output.
+   The restructured deck read the same margins, current gains and lags at codes 1, 32 and 63 at
+   ff_cold (56.8959 in place of 56.8968 deg at code 63 for F1, the rest equal) and takes about
+   100 s a corner with more codes; core_loop was restructured the same way.
 
 Calibration transient step
    The resonator's calibration deck took about 7 of each resonator run's 10 minutes, and a whole CI

@@ -205,11 +205,11 @@ C {lab_pin.sym} 1820 530 0 1 {name=l82 lab=n0}
 C {lab_pin.sym} 1780 500 0 0 {name=l83 lab=n0d}
 C {lab_pin.sym} 1820 500 0 1 {name=l84 lab=vdd}
 T {matched to ML1} 1860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 500 0 0 {name=RZ0 W=0.69 L=15.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 470 0 0 {name=l85 lab=n0}
 C {lab_pin.sym} 2200 530 0 0 {name=l86 lab=r0}
 C {lab_pin.sym} 2180 500 0 0 {name=l87 lab=vss}
-T {28 kohm, drawn narrow to fit the row: first zero near 2.2 MHz, lead at the lowest crossover (fast, hot, codes 15 and 31)} 2260 440 0 0 0.2 0.2 {}
+T {first zero, margin at ff_cold} 2260 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=C0 model=cap_mim_m3_1 W=35.7 L=35.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 470 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 2600 530 0 0 {name=l89 lab=r0}
@@ -565,15 +565,12 @@ C {lab_pin.sym} 820 3330 0 1 {name=l329 lab=vcpo}
 C {lab_pin.sym} 780 3300 0 0 {name=l330 lab=vcpo}
 C {lab_pin.sym} 820 3300 0 1 {name=l331 lab=vdd}
 T {replica of output cascode, half width at half current} 860 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1750 0 0 {name=RCX W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 1750 0 0 {name=RCX W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 1720 0 0 {name=l332 lab=x}
 C {lab_pin.sym} 2200 1780 0 0 {name=l333 lab=cxr}
 C {lab_pin.sym} 2180 1750 0 0 {name=l334 lab=vss}
-T {0.9 kohm: the legs' switch capacitance at x sees a low resistance, so its pole stays above crossover at every code} 2260 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1750 0 0 {name=CX model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 1750 0 0 {name=CXB model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2900 1720 0 0 {name=l337 lab=cxr}
-C {lab_pin.sym} 2900 1780 0 0 {name=l338 lab=vss}
+T {zero above the x pole, 3 kohm} 2260 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1750 0 0 {name=CX model=cap_mim_m3_1 W=44.7 L=44.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1720 0 0 {name=l335 lab=cxr}
 C {lab_pin.sym} 2600 1780 0 0 {name=l336 lab=vss}
-T {two 5.6 pF units, 11.2 pF: zero near 15 MHz with RCX, crossover held over the codes} 2660 1690 0 0 0.2 0.2 {}
+T {x capacitance: crossover held over the codes} 2660 1690 0 0 0.2 0.2 {}

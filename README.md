@@ -94,7 +94,7 @@ rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png,
 | spice/ | rake_core (one follower with its ladder; each output copy on its own rails, zpvdd and zpvss, znvdd and znvss, which rake_analog ties to vdd and vss for the used output and leaves open for the unused one) and rake_analog (every analog block) |
 | rtl/ | rake_cal, the calibration logic, the one-vector wrapper that ngspice's d_cosim loads, and under rtl/tb/ the self-checking testbench and the reset test |
 | layout/ | the Magic script that draws rake_core from the netlists, its placement plan and the layout picture's generator |
-| benches/ | ngspice decks: follower_loop, follower_large, buffer_loop, vlp_buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, the resonator's calibration, ac, noise, large-signal and overload decks (the last four share its running state, resonator_running.inc), and the model's block, noise and whole-circuit decks; crossings.toml for the crossing corners |
+| benches/ | ngspice decks: follower_loop, follower_output, follower_large, buffer_loop, vlp_buffer_loop, comparator, inductor, inductor_large, startup, supply, core_loop, the resonator's calibration, ac, noise, large-signal and overload decks (the last four share its running state, resonator_running.inc), and the model's block, noise and whole-circuit decks; crossings.toml for the crossing corners |
 | rake/ | measurement code (f0, phase, THD, noise, settling, code read-back, gyrator lead), the resonator bench, the model of errors and noise with its benches, and the logic and flow benches |
 | flow/ | rake_cal's configuration and constraints for the stock OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configurations (rake_tune of kind models, rake_core of kind analog), the locked limits and the pending list |

@@ -50,7 +50,7 @@ Benches
      - Rows judged
    * - rake_follower with rake_ladder
      - ``follower_loop``
-     - ``follower_pm``, ``follower_gain_zn``, ``follower_gain_zp``
+     - ``follower_pm``, ``follower_pm_ends``, ``follower_gain_zn``, ``follower_gain_zp``
    * - rake_buffer and rake_vcm
      - ``buffer_loop``
      - ``buffer_pm``, ``buffer_range``
@@ -160,6 +160,13 @@ buffer_pm misses only at cross_ss_rc_low, in rake_buffer's own loop; buffer_rang
 cross_ff_hot; the net lead misses at cross_ss_rc_low (code 17) and cross_ff_rc_high. No block was
 mended for these runs. Each missed row stands in signoff/pending under the key of the crossings
 configuration (for example ``crossings:spec:follower_pm``) with its worst figure, so CI prints it.
+
+follower_loop now reads codes 1, 2, 15, 31, 32 and 63, and the row
+``follower_pm_ends`` sets the supply and temperature ends itself, so at a crossing it runs the
+crossing's transistors and passives at all four ends. The bench has not been run at the crossings
+since; the figures above are for codes 1, 32 and 63. At the locked corners the added codes read
+lower (54.25 deg at ff_cold and code 31, run R7 of the datasheet), so the crossings are expected to
+read lower than above too.
 
 B3 (rake_vlp_buffer) and its bench, vlp_buffer_loop, came after that run. The bench was run alone at
 the four crossings on commit 1af43f5 (``signoff sim`` on benches/crossings.toml). Its worst load is

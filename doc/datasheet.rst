@@ -157,8 +157,10 @@ The figures below come from run R4: ``signoff run`` on signoff/rake_tune.toml wi
 commit 5eda792, in the project's checkout, and ``signoff run`` on signoff/rake_core.toml on commit
 500130f, whose rake_core is the same. Rows whose source names R5 come from run R5, ``.ci/run`` on a
 clean clone of commit 1af43f5 with an empty HOME, where B3 is rake_vlp_buffer and the rest of the
-circuit is as in R4. Minimum and maximum are taken over the four corners and typical is tt, unless
-the conditions say otherwise. Source says where a figure comes from.
+circuit is as in R4. Rows whose source names R7 come from run R7, ``.ci/run`` on a clean clone of
+commit 3a13ed3 with an empty HOME, with the circuit of R5 and the follower loop bench reading codes
+1, 2, 15, 31, 32 and 63 and the supply and temperature ends. Minimum and maximum are taken over the
+four corners and typical is tt, unless the conditions say otherwise. Source says where a figure comes from.
 *Extracted* means the whole circuit with rake_core as the extracted netlist of its layout (wiring
 capacitance only) and every other block as its schematic with estimated wire loads. *Schematic*
 means a block bench on schematics. *Model* means the model of errors and noise built from the block
@@ -274,44 +276,53 @@ that run, and every unmet limit is printed as missed.
      - model, R4
      -
    * - Follower loop phase margin
-     - worst over both followers and codes 1, 32 and 63
-     - 56.8
-     - 60.3
-     - 69.4
+     - worst over both followers and codes 1, 2, 15, 31, 32 and 63
+     - 54.2
+     - 58.2
+     - 83.7
      - deg
-     - extracted, R4
-     - at least 55, met
+     - extracted, R7
+     - at least 55, missed at ff_cold (code 31)
+   * - Follower loop phase margin at the supply and temperature ends
+     - 1.62 and 1.98 V, -40 and 125 C; tt, ss with high R and C, ff with low R and C; codes as above;
+       typical is tt's least
+     - 42.1
+     - 51.2
+     - 83.7
+     - deg
+     - extracted, R7
+     - at least 55 (project), missed with ff at all four ends and with tt at 1.62 V and 125 C
    * - Follower loop crossover
-     - codes 1 to 63, both followers
-     - 5.66
-     - 7.87 to 15.1
-     - 19.6
+     - codes 1, 2, 15, 31, 32 and 63, both followers
+     - 5.67
+     - 7.87 to 15.2
+     - 19.7
      - MHz
-     - extracted, R4
+     - extracted, R7
      - no limit
    * - Follower X impedance at 1 MHz
-     - codes 1, 32 and 63
+     - codes 1, 2, 15, 31, 32 and 63
      - 54.9
      - 111 to 114
      - 249
      - ohm
-     - extracted, R4
+     - extracted, R7
      - no limit; about 250 at ss_hot by the plan
    * - Follower current gain, zn
-     - 1 MHz, codes 1, 32 and 63
+     - 1 MHz, codes 1, 2, 15, 31, 32 and 63
      - 1.014
      - 1.017 to 1.037
      - 1.057
      -
-     - extracted, R4
+     - extracted, R7
      - 1 ± 1 % (project), missed at every corner
    * - Follower current gain, zp
-     - 1 MHz, codes 1, 32 and 63
+     - 1 MHz, codes 1, 2, 15, 31, 32 and 63
      - 1.000
      - 1.005 to 1.024
      - 1.047
      -
-     - extracted, R4
+     - extracted, R7
      - 1 ± 1 % (project), missed at every corner
    * - THD of F1's zn current
      - at the corner's peak for 200 mV in

@@ -19,7 +19,7 @@ During calibration the input switch takes an attenuated copy of the clock (200 m
 
 ## Results
 
-The figures below come from run R5 of doc/datasheet.rst: `.ci/run` on a clean clone of commit 1af43f5 with an empty HOME, which runs `signoff run` on signoff/rake_tune.toml and on signoff/rake_core.toml (the table is the first one's spec/table.md, with a Margin column added by doc/table_margin.py). The margin is the distance from the least and greatest figures to the nearest limit, negative where the row is missed. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, follower_large, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner and over the mismatch samples at tt, ss_hot and ss_cold, and meets f0, gain, swing, start-up, supply within its 760 uA budget, the follower loop's margin at every code, the comparator delay, THD over the tt samples and the detector's DC error. The model agrees with the transistors on f0 within 0.37 % at eight codes at every corner and picks the same code, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. The buffer margin row reads the copies of rake_buffer that stand for B1 and B2, each into the ladder, and the vcm driver. B3 (rake_vlp_buffer) has its own row with the vlp pin's loads alone (none, 10 pF, 50 kohm, and 10 pF with 50 kohm), and its worst is 54.2 deg with 10 pF at ff_cold. Noise at tt, ss_hot and ff_cold, THD at V_BP and V_LP at ss_cold, each follower's own THD and current gain, the overload case at the slow corners and the large-signal lead at ss_cold are still missed and stand in signoff/pending with their recorded attempts.
+The figures below come from run R7 of doc/datasheet.rst: `.ci/run` on a clean clone of commit 3a13ed3 with an empty HOME, which runs `signoff run` on signoff/rake_tune.toml and on signoff/rake_core.toml (the table is the first one's spec/table.md, with a Margin column added by doc/table_margin.py). The margin is the distance from the least and greatest figures to the nearest limit, negative where the row is missed. rake_core, the first follower with its ladder, is the extracted netlist of its layout (wiring capacitance only) in the resonator, follower_loop, follower_large, inductor, inductor_large and model benches at every corner, and the other blocks are their schematics; the Status column, as signoff prints it, says "on the schematic" for rows of those benches too. The whole circuit calibrates at every corner and over the mismatch samples at tt, ss_hot and ss_cold, and meets f0, gain, swing, start-up, supply within its 760 uA budget, the comparator delay, THD over the tt samples and the detector's DC error. The follower loop's margin is read at codes 1, 2, 15, 31, 32 and 63: it misses 55 deg at ff_cold and code 31 (54.25 deg), and at the ends of supply and temperature (follower_pm_ends, 42.08 deg with fast transistors, low R and C, 1.62 V and 125 C). A compensation that met both slowed start-up at ss_hot and was withdrawn (doc/failures.rst, Loop margin at the ends of supply and temperature). The model agrees with the transistors on f0 within 0.37 % at eight codes at every corner and picks the same code, the logic bench and the reset test pass, and the stock flow routes rake_cal with no violation and positive slack. The buffer margin row reads the copies of rake_buffer that stand for B1 and B2, each into the ladder, and the vcm driver. B3 (rake_vlp_buffer) has its own row with the vlp pin's loads alone (none, 10 pF, 50 kohm, and 10 pF with 50 kohm), and its worst is 54.2 deg with 10 pF at ff_cold. The follower loop's margin, noise at tt, ss_hot and ff_cold, THD at V_BP and V_LP at ss_cold, each follower's own THD and current gain, the overload case at the slow corners and the large-signal lead at ss_cold are still missed and stand in signoff/pending with their recorded attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below come from run R5 of doc/datasheet.rst: `.ci/run` on a clean cl
 | THD at V_BP, stretch goal | at most -50 | -39.084 | dB | ss_cold | -49.113 | -39.084 | -10.92 | missed on the schematic (stretch) |
 | V_BP gain at f0 | at least -1.5, at most 0.5 | -1.0105 | dB | ss_cold | -1.0105 | -0.2203 | 0.4895 | met on the schematic |
 | largest internal swing from mid-supply, V_LP included, 200 mV peak input at f0 | at most 450 | 315.3 | mV | ss_hot | 187.79 | 315.3 | 134.7 | met on the schematic |
-| phase margin of each follower loop, worst over both followers and codes | at least 55 | 56.772 | deg | ff_cold | 56.772 | 83.677 | 1.772 | met |
+| phase margin of each follower loop, worst over both followers and codes | at least 55 | 54.248 | deg | ff_cold | 54.248 | 83.677 | -0.752 | missed |
 | phase margin of the buffer's boosted loop, worst over its loads | at least 45 | 46.83 | deg | ff_cold | 46.83 | 83.582 | 1.83 | met on the schematic |
 | time from enable until every bias current and DC level has settled | at most 6 | 5.995 | us | ss_cold | 2.547 | 5.995 | 0.005 | met on the schematic |
 | supply current at typical, 1.8 V and 27 C | at most 800 | 669.79 | uA | tt | 615.64 | 669.79 | 130.2 | met on the schematic |
@@ -49,6 +49,7 @@ The figures below come from run R5 of doc/datasheet.rst: `.ci/run` on a clean cl
 | comparator delay for a 200 mV peak 1 MHz sine, rising and falling, hysteresis included | at most 5 | 4.419 | ns | ss_hot | 2.888 | 4.419 | 0.581 | met on the schematic |
 | buffer gain over vcm - 400 mV to vcm + 400 mV | at least 0.99 | 0.99295 |  | ss_cold | 0.99295 | 0.99295 | 0.00295 | met on the schematic |
 | phase margin of B3's boosted loop with the vlp pin's own loads: none, 10 pF, 50 kohm, 10 pF with 50 kohm | at least 45 | 54.166 | deg | ff_cold | 54.166 | 89.197 | 9.166 | met on the schematic |
+| phase margin of each follower loop at both ends of supply and temperature, typical, slow and fast transistors with their paired R and C, codes 1, 2, 15, 31, 32 and 63 | at least 55 | 42.079 | deg | ff_cold temp=125 vdd=1.62 | 42.079 | 83.677 | -12.92 | missed |
 | largest V_BP difference from the plain 200 mV run over the last 10 periods, after 10 periods of 400 mV peak at f0 | at most 20 | 926.2 | mV | ss_cold | 0.002 | 926.2 | -906.2 | missed on the schematic |
 | f0 after calibration, over mismatch at ss_hot | at least -4, at most 4 | -0.7169 | % | ss_hot sample 3 | -0.7169 | 0.318 | 3.283 | met on the schematic |
 | THD at V_BP over mismatch, 200 mV peak input at f0 | at most -40 | -43.379 | dB | tt sample 3 | -53.03 | -43.379 | 3.379 | met on the schematic |
@@ -63,12 +64,12 @@ The figures below come from run R5 of doc/datasheet.rst: `.ci/run` on a clean cl
 | f0 after calibration, over mismatch at ss_cold | at least -4, at most 4 | -2.7713 | % | ss_cold sample 3 | -2.7713 | 1.7576 | 1.229 | met on the schematic |
 | supply current at typical, 1.8 V and 27 C, running and calibrating, within its budget | at most 760 | 669.79 | uA | tt | 615.64 | 669.79 | 90.21 | met on the schematic |
 | THD at V_LP, 200 mV peak input at f0 | at most -40 | -36.406 | dB | ss_cold | -54.573 | -36.406 | -3.594 | missed on the schematic |
-| F1's zn current over the current into X at 1 MHz, at codes 1, 32 and 63, with C1 as its load | at least 0.99, at most 1.01 | 1.0569 |  | ss_hot | 1.0136 | 1.0569 | -0.0469 | missed |
-| F2's zp current over the current into X at 1 MHz, at codes 1, 32 and 63, with the tank as its load | at least 0.99, at most 1.01 | 1.0469 |  | ss_hot | 1.0004 | 1.0469 | -0.0369 | missed |
+| F1's zn current over the current into X at 1 MHz, at codes 1, 2, 15, 31, 32 and 63, with C1 as its load | at least 0.99, at most 1.01 | 1.0569 |  | ss_hot | 1.0136 | 1.0569 | -0.0469 | missed |
+| F2's zp current over the current into X at 1 MHz, at codes 1, 2, 15, 31, 32 and 63, with the tank as its load | at least 0.99, at most 1.01 | 1.0469 |  | ss_hot | 1.0004 | 1.0469 | -0.0369 | missed |
 
 The calibrated codes are 33 at tt (998.6 kHz), 57 at ss_hot (996.4 kHz), 50 at ss_cold (1001.5 kHz) and 18 at ff_cold (992.2 kHz), from the resonator bench of run R5. The supply current at tt is 669.8 uA while calibrating, with the clock injected and the comparator on, and 615.6 uA running; doc/datasheet.rst gives each block's share. Each block receives 5 uA from the bias block. The model's calibration over six mismatch samples of its block benches leaves f0 between -2.67 % (ff_cold) and +0.13 % of the clock (model_residue bench, run R5).
 
-rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 216.40 by 254.06 um). In run R5, `signoff run signoff/rake_core.toml` passes DRC and LVS (137 devices, 17 ports), extracts 3887 fF of wiring, meets the follower loop's margin on the extracted core (56.8 deg at ff_cold, the worst) and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors). Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench, the ladder leg drawn as R by the model's agreement, and the shorted nulling resistor by the follower loop's margin.
+rake_core is drawn by layout/rake_core.tcl (picture in doc/rake_core_layout.png, 216.40 by 254.06 um). In run R7, `signoff run signoff/rake_core.toml` passes DRC and LVS (137 devices, 17 ports), extracts 3887 fF of wiring, reads the follower loop's margin on the extracted core at 54.25 deg at ff_cold and code 31 against 55 (its core_pm row stands in signoff/pending) and catches the layout fault (the resistors' lower heads without their via1, which LVS sees as open resistors). Of the planted faults of signoff/rake_tune.toml, the vote threshold of 8 is caught by the logic bench, the ladder leg drawn as R by the model's agreement, and the shorted nulling resistor by the follower loop's margin.
 
 ## Ports
 

@@ -41,6 +41,14 @@ CROSSING_BENCHES := follower_loop buffer_loop vlp_buffer_loop comparator startup
 crossings: netlists layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings
 
+# outside CI: calibration and gain at both ends of supply and temperature, 12 runs of the whole circuit
+ENDS := tt,ss_hot,ff_cold
+
+.PHONY: ends
+
+ends: all
+	signoff sim benches/crossings.toml resonator_ends --corner $(ENDS) --at vdd=1.62,1.98 --at temp=-40,125 -j 2 --out $(BUILD)/ends
+
 # rake_core drawn by Magic from the follower and ladder netlists
 LAYOUT := $(BUILD)/layout
 

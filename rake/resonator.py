@@ -4,7 +4,8 @@ Run by signoff as a command bench, once for each corner and mismatch sample. The
 benches/resonator_*.sp. This module fills in the corner's header and cells, the code and f0,
 runs the decks in $SIGNOFF_DIR and prints the figures to stdout. A mismatch sample, which
 signoff marks by setting SIGNOFF_SEED, runs only the decks of the figures that rows read over
-samples: the calibration, the AC sweep and the 200 mV transient.
+samples: the calibration, the AC sweep and the 200 mV transient. With the argument ends, the
+bench runs the calibration and the AC sweeps with the outputs unloaded and loaded, and nothing else.
 """
 
 import os
@@ -80,9 +81,10 @@ def calibrate(folder, paths, vdd):
     return code, cycles, saturated, error, offset
 
 
-def small_signal(folder, paths, code):
-    run(folder, paths, "ac", code=code)
-    ac = read_complex(folder / "ac.txt", ["v(vbp)"])
+def small_signal(folder, paths, code, deck="ac"):
+    """f0 and gain at V_BP, with the outputs unloaded (ac) or at their largest loads (loaded)."""
+    run(folder, paths, deck, code=code)
+    ac = read_complex(folder / f"{deck}.txt", ["v(vbp)"])
     return measure.bandpass_f0(ac["frequency"], ac["v(vbp)"])
 
 
@@ -119,12 +121,19 @@ def overload(folder, paths, code, f0, plain):
     return measure.largest_difference(table["time"], table["v(vbp)"], plain["time"], plain["v(vbp)"], f0, periods=PERIODS)
 
 
+def bench_mode(arguments):
+    """The bench's mode from its command line: the whole bench, or ends for calibration and gain alone."""
+    if arguments in ([], ["ends"]):
+        return arguments[0] if arguments else ""
+    raise measure.MeasurementError(f"unknown arguments {' '.join(arguments)}; the bench takes none or ends")
+
+
 def sample_run(environment):
     """Whether signoff runs this bench for a mismatch sample rather than the plain corner."""
     return bool(environment.get("SIGNOFF_SEED", "").strip())
 
 
-def main():
+def main(mode=""):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     logic = ROOT / "build" / "logic" / "rake_cal"
@@ -138,6 +147,17 @@ def main():
     sample = sample_run(os.environ)
     code, cycles, saturated, dc_error, vbp_offset = calibrate(folder, paths, vdd)
     f0, gain = small_signal(folder, paths, code)
+
+    # calibration and gain alone, for the ends of supply and temperature
+    if mode == "ends":
+        _, gain_loaded = small_signal(folder, paths, code, "loaded")
+        print(f"code = {code}")
+        print(f"lock_cycles = {cycles}")
+        print(f"f0_error_pct = {100 * (f0 - CLOCK_HZ) / CLOCK_HZ:.4f}")
+        print(f"gain_db = {gain:.4f}")
+        print(f"gain_loaded_db = {gain_loaded:.4f}")
+        return
+
     thd, thd_vlp, swing, worst, plain = large_signal(folder, paths, code, f0)
 
     print(f"code = {code}")
@@ -152,13 +172,15 @@ def main():
     print(f"dc_error_mv = {dc_error * 1e3:.3f}")
     print(f"vbp_offset_mv = {vbp_offset * 1e3:.3f}")
 
-    # no row reads noise, the spread at code 32 or the overload over mismatch samples
+    # no row reads noise, the spread at code 32, the loaded gain or the overload over mismatch samples
     if sample:
-        print("resonator: mismatch sample, so the noise analysis, the sweep at code 32 and the overload transient "
-              "are left out", file=sys.stderr)
+        print("resonator: mismatch sample, so the noise analysis, the sweep at code 32, the loaded sweep and the "
+              "overload transient are left out", file=sys.stderr)
     else:
+        _, gain_loaded = small_signal(folder, paths, code, "loaded")
         rms, f0_before = noise_and_spread(folder, paths, code)
         recovery = overload(folder, paths, code, f0, plain)
+        print(f"gain_loaded_db = {gain_loaded:.4f}")
         print(f"precal_error_pct = {100 * (f0_before - CLOCK_HZ) / CLOCK_HZ:.4f}")
         print(f"noise_uv = {rms * 1e6:.3f}")
         print(f"overload_recovery_mv = {recovery * 1e3:.4f}")
@@ -167,6 +189,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(bench_mode(sys.argv[1:]))
     except measure.MeasurementError as error:
         sys.exit(f"resonator: {error}")

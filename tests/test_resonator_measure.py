@@ -108,7 +108,7 @@ def test_largest_difference_needs_records_that_end_together():
 
 # decks of the resonator bench
 
-@pytest.mark.parametrize("name", ["calibration", "ac", "noise", "large", "overload"])
+@pytest.mark.parametrize("name", ["calibration", "ac", "loaded", "noise", "large", "overload"])
 def test_every_deck_fills_in(name):
     text = (ROOT / "benches" / f"resonator_{name}.sp").read_text()
     params = {} if name == "calibration" else {"code": 45}
@@ -217,7 +217,7 @@ def test_a_sample_run_prints_only_the_sampled_figures(seed, tmp_path, monkeypatc
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     monkeypatch.setattr(resonator, "calibrate", lambda *args: ran.append("calibration") or (33, 125, 0, 1.2e-3, -0.4e-3))
-    monkeypatch.setattr(resonator, "small_signal", lambda *args: ran.append("ac") or (1.005e6, -0.6))
+    monkeypatch.setattr(resonator, "small_signal", lambda folder, paths, code, deck="ac": ran.append(deck) or (1.005e6, -0.6))
     monkeypatch.setattr(resonator, "large_signal", lambda *args: ran.append("large") or (-45.0, -41.0, 0.3, "v(vlp)", None))
     monkeypatch.setattr(resonator, "noise_and_spread", lambda *args: ran.append("noise") or (160e-6, 0.97e6))
     monkeypatch.setattr(resonator, "overload", lambda *args: ran.append("overload") or 1e-5)
@@ -233,9 +233,41 @@ def test_a_sample_run_prints_only_the_sampled_figures(seed, tmp_path, monkeypatc
     assert set(sampled) <= set(names)
     if seed:
         assert ran == ["calibration", "ac", "large"]
-        assert not {"noise_uv", "precal_error_pct", "overload_recovery_mv"} & set(names)
+        assert not {"noise_uv", "precal_error_pct", "overload_recovery_mv", "gain_loaded_db"} & set(names)
         assert "left out" in told
     else:
-        assert ran == ["calibration", "ac", "large", "noise", "overload"]
-        assert {"noise_uv", "precal_error_pct", "overload_recovery_mv"} <= set(names)
+        assert ran == ["calibration", "ac", "large", "loaded", "noise", "overload"]
+        assert {"noise_uv", "precal_error_pct", "overload_recovery_mv", "gain_loaded_db"} <= set(names)
         assert "left out" not in told
+
+
+# calibration and gain alone, at the ends of supply and temperature
+
+def test_the_ends_mode_runs_the_calibration_and_both_sweeps_alone(tmp_path, monkeypatch, capsys):
+    ran = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setattr(resonator, "calibrate", lambda *args: ran.append("calibration") or (21, 125, 0, 1.2e-3, -0.4e-3))
+    gains = {"ac": -0.35, "loaded": 0.97}
+    monkeypatch.setattr(resonator, "small_signal", lambda folder, paths, code, deck="ac": ran.append(deck) or (0.974e6, gains[deck]))
+    monkeypatch.setattr(resonator, "large_signal", lambda *args: pytest.fail("the ends mode runs no transient at f0"))
+    logic = tmp_path / "root" / "build" / "logic" / "rake_cal"
+    logic.parent.mkdir(parents=True)
+    logic.touch()
+    monkeypatch.setattr(resonator, "ROOT", tmp_path / "root")
+    resonator.main("ends")
+    printed = capsys.readouterr().out
+    assert ran == ["calibration", "ac", "loaded"]
+    assert printed.splitlines() == ["code = 21", "lock_cycles = 125", "f0_error_pct = -2.6000", "gain_db = -0.3500",
+                                    "gain_loaded_db = 0.9700"]
+
+
+def test_the_bench_takes_no_argument_or_ends():
+    assert resonator.bench_mode([]) == ""
+    assert resonator.bench_mode(["ends"]) == "ends"
+    for wrong in (["end"], ["ends", "ends"], ["--ends"]):
+        with pytest.raises(MeasurementError):
+            resonator.bench_mode(wrong)

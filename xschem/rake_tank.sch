@@ -234,11 +234,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=50 
 C {lab_pin.sym} 1500 270 0 1 {name=l98 lab=bp}
 C {lab_pin.sym} 1500 330 0 1 {name=l99 lab=vss}
 T {as C0} 1525 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=RLEAD W=1.41 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1700 300 0 0 {name=RLEAD W=1 L=12.5 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 270 0 1 {name=l100 lab=c1}
 C {lab_pin.sym} 1700 330 0 1 {name=l101 lab=c1m}
 C {lab_pin.sym} 1680 300 0 0 {name=l102 lab=vss}
-T {lead for net phase} 1725 290 0 0 0.2 0.2 {}
+T {lead for net phase, n diffusion to follow the blocks' lag over temperature} 1725 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 0 0 {name=C10 model=cap_mim_m3_1 W=45.9 L=45.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 270 0 1 {name=l103 lab=c1m}
 C {lab_pin.sym} 1900 330 0 1 {name=l104 lab=vss}

@@ -8,7 +8,7 @@ core loop: phase margin of the follower loop inside rake_core, at codes 1, 2, 15
 xc0 lead 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9 MF=1
 xc1 lead 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9 MF=1
 xc2 lead 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9 MF=1
-xr lead z 0 sky130_fd_pr__res_high_po W=1.41 L=5.2
+xr lead z 0 sky130_fd_pr__res_generic_nd W=1 L=12.5
 .ends
 
 * tank as rake_tank draws it: 20 pF to ground, 34 kohm to the input

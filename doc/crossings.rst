@@ -168,10 +168,133 @@ since; the figures above are for codes 1, 32 and 63. At the locked corners the a
 lower (54.25 deg at ff_cold and code 31, run R7 of the datasheet), so the crossings are expected to
 read lower than above too.
 
+The lead resistor is now n diffusion (Design failures, Gain at the ends of supply and temperature),
+and the inductor bench was run again at the four crossings on commit 632ae4f (run S2 of the
+datasheet). It reads -0.75, -0.32 and -0.80 deg at cross_ss_cold, 0.20, 0.96 and 0.44 deg at
+cross_ff_hot, -0.86, -0.47 and -0.77 deg at cross_ss_rc_low and 2.85, 3.05 and 2.61 deg at
+cross_ff_rc_high (codes 17, 32 and 58). The two crossings of R and C against the transistors still
+miss, and the two of temperature against the transistors are met.
+
 B3 (rake_vlp_buffer) and its bench, vlp_buffer_loop, came after that run. The bench was run alone at
 the four crossings on commit 1af43f5 (``signoff sim`` on benches/crossings.toml). Its worst load is
 10 pF at each crossing, with 53.9 deg at cross_ss_cold, 64.2 deg at cross_ff_hot, 47.9 deg at
 cross_ss_rc_low and 56.3 deg at cross_ff_rc_high, so ``vlp_buffer_pm`` is met at all four.
+
+Ends of supply and temperature
+------------------------------
+
+The locked corners hold each process at one supply and temperature. ``make ends`` calibrates the
+whole circuit at both ends of supply (1.62 and 1.98 V) and temperature (-40 and 125 C) with typical
+transistors and passives, slow transistors with high R and C, and fast transistors with low R and C,
+twelve cases in all. The bench ``resonator_ends`` in benches/crossings.toml runs the calibration
+transient and two AC sweeps at the code found, one with the outputs unloaded and one with their
+largest stated loads, 10 pF and 50 kohm to vcm on vbp and vlp and 50 pF on vcm. Its rows are
+``f0_error_ends``, ``gain_ends`` and ``gain_loaded_ends``, with the specification's limits. The
+figures below are run E1 of the datasheet (``signoff sim`` with the target's command and -j 8 on
+commit 632ae4f, 11.9 minutes wall), with rake_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 8 14 16
+
+   * - Transistors
+     - Supply
+     - Temperature
+     - Code
+     - f0 (%)
+     - Gain, unloaded (dB)
+     - Gain, loaded (dB)
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 32
+     - -0.01
+     - -0.416
+     - -0.030
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 32
+     - +0.83
+     - -1.035
+     - -0.764
+   * - tt
+     - 1.62 V
+     - 125 C
+     - 37
+     - -0.15
+     - -0.026
+     - +0.714, missed
+   * - tt
+     - 1.98 V
+     - 125 C
+     - 37
+     - +0.30
+     - -0.714
+     - -0.157
+   * - ss, high R and C
+     - 1.62 V
+     - -40 C
+     - 50
+     - +0.02
+     - -0.201
+     - +0.464
+   * - ss, high R and C
+     - 1.98 V
+     - -40 C
+     - 50
+     - +0.50
+     - -1.366
+     - -0.959
+   * - ss, high R and C
+     - 1.62 V
+     - 125 C
+     - 57
+     - -0.40
+     - -0.343
+     - +0.555, missed
+   * - ss, high R and C
+     - 1.98 V
+     - 125 C
+     - 58
+     - +0.51
+     - -1.338
+     - -0.681
+   * - ff, low R and C
+     - 1.62 V
+     - -40 C
+     - 18
+     - -1.57
+     - -0.031
+     - +0.206
+   * - ff, low R and C
+     - 1.98 V
+     - -40 C
+     - 18
+     - -0.82
+     - -0.480
+     - -0.309
+   * - ff, low R and C
+     - 1.62 V
+     - 125 C
+     - 21
+     - -2.63
+     - +0.347
+     - +0.974, missed
+   * - ff, low R and C
+     - 1.98 V
+     - 125 C
+     - 22
+     - +0.17
+     - -0.248
+     - +0.255
+
+f0 (within ±4 %) and the unloaded gain (within -1.5 to +0.5 dB) are met in every case, and every
+search ends in 125 cycles. With the loads the gain misses +0.5 dB at 1.62 V and 125 C with each
+process. The vbp load's current flows through B1's output impedance, which also drives ladder 1,
+and the vlp load's current returns through the vcm driver, so both reach the gyrator (Design
+failures, Gain with the outputs loaded). ``gain_loaded_ends`` stands in signoff/pending. Supply moves
+the gain more than temperature now: at ss and -40 C it reads -0.20 dB at 1.62 V and -1.37 dB at 1.98 V.
 
 Failures
 --------
@@ -260,6 +383,11 @@ Net lead of the gyrator
    wants 1.25, and only about 10 % between ss and ff at 27 C, where the blocks' lag moves about 20 %.
    Sweeps of the element alone found no rail-gated device that meets both sets of corners, so the
    fix lies in the blocks' lag itself or in a lead biased from a current that tracks them.
+
+   The lead resistor in n diffusion, made for the supply and temperature ends, follows the blocks'
+   lag over temperature. It brings cross_ss_cold to -0.80 deg at code 58 and cross_ff_hot to 0.20
+   deg or more, but moves neither crossing of R and C against the transistors by more than 0.05 deg
+   (run S2, Results above).
 
 Not run
 -------

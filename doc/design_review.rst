@@ -14,7 +14,8 @@ off while calibrating), reading the follower as first rebuilt, with the output p
 capacitor and zero at X and both outputs' copies in each follower. Case E10 is the vcm driver's
 budget, which the revision asks to be re-derived here. Case E11 is the followers' start-up against the tank's
 release, which the startup row found after the revision. Case E12 is B3's loop with the vlp pin's own loads. Case E13 is
-the followers' loop at the ends of supply and temperature.
+the followers' loop at the ends of supply and temperature. Case E14 comes from one reviewer who had only the
+specification, the plan and the lead resistor in n diffusion.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +308,8 @@ the followers' loop at the ends of supply and temperature.
      - serious
      - None kept: the network that held 56.2 deg slowed start-up (Design failures). Pending.
      - ``follower_pm_ends`` row
+   * - E14
+     - ss_hot with the diffusion sheet 10.6 % under poly's: +0.49 dB unloaded, +1.48 dB loaded. The kit moves both sheets together.
+     - serious
+     - None: only an all-diffusion RLEAD meets the ends. Open.
+     - scratch ``resonator_ends`` run (Design failures)

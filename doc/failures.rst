@@ -101,7 +101,13 @@ Large-signal lead
    0.41 deg), so the amplitude dependence did not fall, and F1's margin at ff_cold and code 63 fell
    to 53.1 deg. RZ0 at twice its length (Output stage at ss_cold) read 1.89, 2.57 and 2.05 deg at
    ss_cold and -0.25 deg at ss_hot and code 58, and at three times 1.70, 2.40 and 1.81 deg and
-   -0.57 deg, with 40.8 deg of margin at ff_cold. None was kept. Open at ss_cold.
+   -0.57 deg, with 40.8 deg of margin at ff_cold. None was kept.
+
+   The lead resistor in n diffusion (Gain at the ends of supply and temperature) takes 0.6 to 1.0 deg
+   off the cold corner and adds about 0.15 deg at the hot one, which is the split that no length of
+   res_high_po could give. Run S1 reads 1.08 and 1.72 deg at ss_cold (codes 17 and 32) and 1.32 deg
+   at code 58, and 1.16, 1.94 and 1.28 deg at ss_hot, so both slow rows are met, with 0.06 deg to
+   spare at ss_hot and code 32.
 
 Detector DC error
    vbp - vcm during the last calibration step spread with a sigma of 11.9 mV over six tt samples.
@@ -169,6 +175,52 @@ Follower start-up against the tank release
    deck with that capacitor read 3.71 and 4.21 us at tt, 5.21 and 4.28 us at ss_hot, 4.49 and
    5.995 us at ss_cold and 2.55 and 3.14 us at ff_cold (enable and supply ramp); 4 pF read 5.62 us
    at ss_hot and 6.05 us after the ramp at ss_cold, because the later release rings after the ramp.
+
+Gain at the ends of supply and temperature
+   With the res_high_po lead resistor, the whole circuit calibrated at 1.62 V and 125 C with fast
+   transistors and low R and C read +0.897 dB at f0 (code 21), and at 1.98 V and -40 C with slow
+   transistors and high R and C -2.087 dB (code 50), against -1.5 to +0.5 dB (resonator_ends bench,
+   on commit c29864d). The gain reads the gyrator's net loss. Each buffer lags 1.65 deg at ff, 1.98 V
+   and -40 C and 2.91 deg at ss, 1.62 V and 125 C, and the followers' lag moves the same way, while
+   res_high_po rises only 7.8 % from -40 to 125 C, so the net lead at 1 MHz fell by 1.2 to 1.5 deg
+   from cold to hot at each process. Fix: RLEAD is res_generic_nd (W 1, L 12.5), the same 1475 ohm
+   at tt and 27 C, which rises 26 % from -40 to 125 C. The gain then lies within -1.366 and +0.347 dB at all
+   twelve ends (run E1), and the large-signal lead at the slow corners, which the same temperature
+   drift had held above 2.0 deg at ss_cold, falls to 1.94 deg or less (run S1). The fix follows
+   temperature only. Supply still moves the gain by about 1.2 dB at ss and -40 C (-0.20 dB at 1.62 V,
+   -1.37 dB at 1.98 V), and the crossings of R and C with the transistors are unchanged.
+
+   One reviewer, given only the specification, the plan and this change, found that the kit moves
+   the diffusion and poly sheets together while silicon need not. A scratch run at ss_hot with RLEAD
+   shortened to L 11.17, the diffusion's ff value against its ss value, read +0.488 dB unloaded and
+   +1.479 dB loaded at 1.62 V and 125 C, and +0.417 dB unloaded at 1.62 V and -40 C. Splitting RLEAD
+   into diffusion and res_high_po would cut that, but it gives back the temperature slope that the
+   ends need, so the change stands with this open risk (Design review E14). The reviewer also read
+   the 1.94 deg of large-signal lead at ss_hot and code 32 against the plan's 1.75 deg window there.
+   ss_hot calibrates at codes 57 and 58, where it reads 1.28 deg, and the project's row (2.0 deg) is
+   met.
+
+Gain with the outputs loaded
+   With 10 pF and 50 kohm to vcm on vbp and vlp and 50 pF on vcm, the gain at f0 is 0.2 to 0.9 dB
+   higher than unloaded. It reads +0.974 dB at ff, 1.62 V and 125 C, +0.714 dB at tt there and
+   +0.555 dB at ss_hot (runs E1 and S1), against +0.5 dB. The lead resistor's change is the first
+   attempt recorded here. It brought ff, 1.62 V and 125 C down from +1.563 dB, and ss_hot from
+   +0.758 dB, the old tank's figure in the same loaded sweep at code 57. At ff, 1.62 V and 125 C
+   (code 21) the vbp load adds 0.37 dB, of which 0.31 dB remains with the load returned to an ideal
+   source at vdd/2. That share comes through B1's output impedance, since B1 drives the pin and
+   ladder 1 from one node. The vlp load adds 0.235 dB, and only 0.015 dB with an ideal return, so its
+   current reaches the gyrator through the vcm driver, the X nodes' reference. 50 pF on vcm alone
+   adds nothing.
+
+   The second attempt was a separate rake_vlp_buffer from the tank to the vbp pin, fed from an ideal
+   5 uA in a scratch deck, with B1 left for ladder 1 and the high-pass. It cut the vbp share to
+   0.09 dB, but its input on the tank raised the unloaded gain by about 0.24 dB, so the loaded gain
+   at ff, 1.62 V and 125 C was +0.935 dB. The third fed B3 from vc1b in place of vc1, and the vlp
+   share stayed at 0.21 dB. Neither was kept. Lowering the gain by a longer lead resistor cannot help
+   either. The unloaded gain at ss, 1.98 V and -40 C (-1.366 dB) and the loaded gain at ff, 1.62 V and
+   125 C (+0.974 dB) are 2.34 dB apart, wider than the 2 dB window. At ss_hot alone, 0.8 % more lead
+   would bring the loaded gain to +0.50 dB but the large-signal lead there to 2.01 deg. The fix lies
+   in B1's output impedance at 1 MHz and the vcm driver's, or in separate drivers for the pins. Open.
 
 Follower
 --------

@@ -8,7 +8,7 @@ SCHEMATICS = sorted((ROOT / "xschem").glob("*.sch"))
 
 # drawn in rake_core and simulated extracted, so their wiring comes from the layout
 DRAWN = {"rake_follower", "rake_ladder"}
-KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|nfet_01v8_lvt|pfet_01v8_lvt|res_high_po|cap_mim_m3_1)$")
+KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|nfet_01v8_lvt|pfet_01v8_lvt|res_high_po|res_generic_nd|cap_mim_m3_1)$")
 
 
 def cards(cell):

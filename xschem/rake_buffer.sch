@@ -86,19 +86,19 @@ C {lab_pin.sym} 0 270 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 0 330 0 0 {name=l39 lab=pf}
 C {lab_pin.sym} -20 300 0 0 {name=l40 lab=vss}
 T {gate filter, bias noise off gp} -40 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C3 model=cap_mim_m3_1 W=49.5 L=49.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l41 lab=pf}
 C {lab_pin.sym} 300 330 0 0 {name=l42 lab=vdd}
-T {gate filter below 1 MHz} 260 360 0 0 0.2 0.2 {}
+T {gate filter below 1 MHz, settles within start-up} 260 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 270 0 0 {name=l43 lab=ib}
 C {lab_pin.sym} 600 330 0 0 {name=l44 lab=nf}
 C {lab_pin.sym} 580 300 0 0 {name=l45 lab=vss}
 T {gate filter, bias noise off gn} 560 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C4 model=cap_mim_m3_1 W=49.5 L=49.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l46 lab=nf}
 C {lab_pin.sym} 900 330 0 0 {name=l47 lab=vss}
-T {gate filter below 1 MHz} 860 360 0 0 0.2 0.2 {}
+T {gate filter below 1 MHz, settles within start-up} 860 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP7 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

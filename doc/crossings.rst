@@ -190,8 +190,8 @@ twelve cases in all. The bench ``resonator_ends`` in benches/crossings.toml runs
 transient and two AC sweeps at the code found, one with the outputs unloaded and one with their
 largest stated loads, 10 pF and 50 kohm to vcm on vbp and vlp and 50 pF on vcm. Its rows are
 ``f0_error_ends``, ``gain_ends`` and ``gain_loaded_ends``, with the specification's limits. The
-figures below are run E1 of the datasheet (``signoff sim`` with the target's command and -j 8 on
-commit 632ae4f, 11.9 minutes wall), with rake_core extracted.
+figures below are run E2 of the datasheet (``signoff sim`` with the target's command and -j 8 on
+commit d52092f, 13 minutes wall), with rake_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ commit 632ae4f, 11.9 minutes wall), with rake_core extracted.
      - 1.62 V
      - -40 C
      - 32
-     - -0.01
+     - -0.00
      - -0.416
      - -0.030
    * - tt
@@ -217,49 +217,49 @@ commit 632ae4f, 11.9 minutes wall), with rake_core extracted.
      - 32
      - +0.83
      - -1.035
-     - -0.764
+     - -0.763
    * - tt
      - 1.62 V
      - 125 C
      - 37
      - -0.15
      - -0.026
-     - +0.714, missed
+     - +0.715, missed
    * - tt
      - 1.98 V
      - 125 C
      - 37
      - +0.30
-     - -0.714
-     - -0.157
+     - -0.713
+     - -0.155
    * - ss, high R and C
      - 1.62 V
      - -40 C
      - 50
-     - +0.02
-     - -0.201
+     - +0.04
+     - -0.202
      - +0.464
    * - ss, high R and C
      - 1.98 V
      - -40 C
      - 50
-     - +0.50
+     - +0.51
      - -1.366
      - -0.959
    * - ss, high R and C
      - 1.62 V
      - 125 C
-     - 57
-     - -0.40
-     - -0.343
-     - +0.555, missed
+     - 58
+     - +0.44
+     - -0.410
+     - +0.501, missed
    * - ss, high R and C
      - 1.98 V
      - 125 C
      - 58
      - +0.51
      - -1.338
-     - -0.681
+     - -0.680
    * - ff, low R and C
      - 1.62 V
      - -40 C
@@ -278,16 +278,16 @@ commit 632ae4f, 11.9 minutes wall), with rake_core extracted.
      - 1.62 V
      - 125 C
      - 21
-     - -2.63
-     - +0.347
-     - +0.974, missed
+     - -2.64
+     - +0.349
+     - +0.976, missed
    * - ff, low R and C
      - 1.98 V
      - 125 C
      - 22
-     - +0.17
-     - -0.248
-     - +0.255
+     - +0.16
+     - -0.246
+     - +0.257
 
 f0 (within ±4 %) and the unloaded gain (within -1.5 to +0.5 dB) are met in every case, and every
 search ends in 125 cycles. With the loads the gain misses +0.5 dB at 1.62 V and 125 C with each

@@ -105,7 +105,7 @@ Large-signal lead
 
    The lead resistor in n diffusion (Gain at the ends of supply and temperature) takes 0.6 to 1.0 deg
    off the cold corner and adds about 0.15 deg at the hot one, which is the split that no length of
-   res_high_po could give. Run S1 reads 1.08 and 1.72 deg at ss_cold (codes 17 and 32) and 1.32 deg
+   res_high_po could give. Run R10 reads 1.08 and 1.72 deg at ss_cold (codes 17 and 32) and 1.32 deg
    at code 58, and 1.16, 1.94 and 1.28 deg at ss_hot, so both slow rows are met, with 0.06 deg to
    spare at ss_hot and code 32.
 
@@ -184,9 +184,10 @@ Gain at the ends of supply and temperature
    and -40 C and 2.91 deg at ss, 1.62 V and 125 C, and the followers' lag moves the same way, while
    res_high_po rises only 7.8 % from -40 to 125 C, so the net lead at 1 MHz fell by 1.2 to 1.5 deg
    from cold to hot at each process. Fix: RLEAD is res_generic_nd (W 1, L 12.5), the same 1475 ohm
-   at tt and 27 C, which rises 26 % from -40 to 125 C. The gain then lies within -1.366 and +0.347 dB at all
-   twelve ends (run E1), and the large-signal lead at the slow corners, which the same temperature
-   drift had held above 2.0 deg at ss_cold, falls to 1.94 deg or less (run S1). The fix follows
+   at tt and 27 C, which rises 26 % from -40 to 125 C. The gain then lies within -1.366 and
+   +0.349 dB at all twelve ends (run E2), and the large-signal lead at the slow corners, which the
+   same temperature drift had held above 2.0 deg at ss_cold, falls to 1.94 deg or less (run R10).
+   The start-up it then missed is the next entry. The fix follows
    temperature only. Supply still moves the gain by about 1.2 dB at ss and -40 C (-0.20 dB at 1.62 V,
    -1.37 dB at 1.98 V), and the crossings of R and C with the transistors are unchanged.
 
@@ -200,10 +201,22 @@ Gain at the ends of supply and temperature
    ss_hot calibrates at codes 57 and 58, where it reads 1.28 deg, and the project's row (2.0 deg) is
    met.
 
+Buffer gate filters against start-up
+   With the lead resistor in n diffusion, start-up after the supply ramp at ss_cold read 6.035 us
+   against 6 (run R9 of the datasheet, 5.995 us before), with the tank last to settle. The tank was
+   released 0.41 us after the ramp, but the gate filters of B1 and B2 (R3 and R4 of W 0.35 and L 100
+   with C3 and C4 of 70 by 70 um) were still moving by 0.3 to 0.76 V between 2.2 and 3.3 us after
+   it. That drove the tank to 31 mV, and the ring decayed with the higher Q that the new lead
+   resistor leaves at -40 C. A ready delay capacitor 10 % smaller or larger read 6.025 and 6.055 us
+   (and 7.125 us at ss_hot for the smaller), precharge switches at half width 6.035 us, and RLEAD at
+   L 12.8 and 13.45 6.035 and 6.025 us. Fix: C3 and C4 are 49.5 by 49.5 um in rake_buffer and
+   rake_vlp_buffer, which halves the filters' time constant. Start-up is then 4.07 us at ss_cold and
+   4.59 us at ss_hot, and noise, THD and the buffer margins move by less than 2 % (run R10).
+
 Gain with the outputs loaded
    With 10 pF and 50 kohm to vcm on vbp and vlp and 50 pF on vcm, the gain at f0 is 0.2 to 0.9 dB
-   higher than unloaded. It reads +0.974 dB at ff, 1.62 V and 125 C, +0.714 dB at tt there and
-   +0.555 dB at ss_hot (runs E1 and S1), against +0.5 dB. The lead resistor's change is the first
+   higher than unloaded. It reads +0.976 dB at ff, 1.62 V and 125 C, +0.715 dB at tt there and
+   +0.501 dB at ss_hot (runs E2 and R10), against +0.5 dB. The lead resistor's change is the first
    attempt recorded here. It brought ff, 1.62 V and 125 C down from +1.563 dB, and ss_hot from
    +0.758 dB, the old tank's figure in the same loaded sweep at code 57. At ff, 1.62 V and 125 C
    (code 21) the vbp load adds 0.37 dB, of which 0.31 dB remains with the load returned to an ideal
@@ -218,9 +231,10 @@ Gain with the outputs loaded
    at ff, 1.62 V and 125 C was +0.935 dB. The third fed B3 from vc1b in place of vc1, and the vlp
    share stayed at 0.21 dB. Neither was kept. Lowering the gain by a longer lead resistor cannot help
    either. The unloaded gain at ss, 1.98 V and -40 C (-1.366 dB) and the loaded gain at ff, 1.62 V and
-   125 C (+0.974 dB) are 2.34 dB apart, wider than the 2 dB window. At ss_hot alone, 0.8 % more lead
-   would bring the loaded gain to +0.50 dB but the large-signal lead there to 2.01 deg. The fix lies
-   in B1's output impedance at 1 MHz and the vcm driver's, or in separate drivers for the pins. Open.
+   125 C (+0.976 dB) are 2.34 dB apart, wider than the 2 dB window. At ss_hot alone the loaded gain
+   misses by 0.001 dB, and more lead there would take the large-signal lead at code 32 (1.94 deg)
+   past its 2.0 deg row. The fix lies in B1's output impedance at 1 MHz and the vcm driver's, or in
+   separate drivers for the pins. Open.
 
 Follower
 --------

@@ -169,8 +169,9 @@ lower (54.25 deg at ff_cold and code 31, run R7 of the datasheet), so the crossi
 read lower than above too.
 
 The lead resistor is now n diffusion (Design failures, Gain at the ends of supply and temperature),
-and the inductor bench was run again at the four crossings on commit 632ae4f (run S2 of the
-datasheet). It reads -0.75, -0.32 and -0.80 deg at cross_ss_cold, 0.20, 0.96 and 0.44 deg at
+and the inductor bench was run again at the four crossings on commit 632ae4f (run S2, ``signoff
+sim`` on benches/crossings.toml). The buffers' gate filters were halved after it, which moves the
+net lead at the locked corners by under 0.01 deg. It reads -0.75, -0.32 and -0.80 deg at cross_ss_cold, 0.20, 0.96 and 0.44 deg at
 cross_ff_hot, -0.86, -0.47 and -0.77 deg at cross_ss_rc_low and 2.85, 3.05 and 2.61 deg at
 cross_ff_rc_high (codes 17, 32 and 58). The two crossings of R and C against the transistors still
 miss, and the two of temperature against the transistors are met.
@@ -190,7 +191,7 @@ twelve cases in all. The bench ``resonator_ends`` in benches/crossings.toml runs
 transient and two AC sweeps at the code found, one with the outputs unloaded and one with their
 largest stated loads, 10 pF and 50 kohm to vcm on vbp and vlp and 50 pF on vcm. Its rows are
 ``f0_error_ends``, ``gain_ends`` and ``gain_loaded_ends``, with the specification's limits. The
-figures below are run E2 of the datasheet (``signoff sim`` with the target's command and -j 8 on
+figures below are run E2 (``signoff sim`` with the target's command and -j 8 on
 commit d52092f, 13 minutes wall), with rake_core extracted.
 
 .. list-table::

@@ -203,7 +203,7 @@ Gain at the ends of supply and temperature
 
 Buffer gate filters against start-up
    With the lead resistor in n diffusion, start-up after the supply ramp at ss_cold read 6.035 us
-   against 6 (run R9 of the datasheet, 5.995 us before), with the tank last to settle. The tank was
+   against 6 (run R9, .ci/run on a clean clone of 9b3b138, 5.995 us before), with the tank last to settle. The tank was
    released 0.41 us after the ramp, but the gate filters of B1 and B2 (R3 and R4 of W 0.35 and L 100
    with C3 and C4 of 70 by 70 um) were still moving by 0.3 to 0.76 V between 2.2 and 3.3 us after
    it. That drove the tank to 31 mV, and the ring decayed with the higher Q that the new lead

@@ -103,9 +103,9 @@ Large-signal lead
    ss_cold and -0.25 deg at ss_hot and code 58, and at three times 1.70, 2.40 and 1.81 deg and
    -0.57 deg, with 40.8 deg of margin at ff_cold. None was kept.
 
-   The lead resistor in n diffusion (Gain at the ends of supply and temperature) takes 0.6 to 1.0 deg
-   off the cold corner and adds about 0.15 deg at the hot one, which is the split that no length of
-   res_high_po could give. Run R10 reads 1.08 and 1.72 deg at ss_cold (codes 17 and 32) and 1.32 deg
+   The lead resistor in n diffusion (Gain at the ends of supply and temperature) takes 1.05 deg off
+   the large-signal lead at ss_cold and adds 0.14 deg at ss_hot, which is the split that no length
+   of res_high_po could give. Run R10 reads 1.08 and 1.72 deg at ss_cold (codes 17 and 32) and 1.32 deg
    at code 58, and 1.16, 1.94 and 1.28 deg at ss_hot, so both slow rows are met, with 0.06 deg to
    spare at ss_hot and code 32.
 

@@ -13,7 +13,10 @@ A code therefore changes a current ratio and never an operating point, and f0 gr
 root of the β1 code. At enable the input takes an attenuated copy of the clock, a comparator
 reads whether vbp leads or lags the clock at each rising edge, and a successive approximation
 over the β1 code with a 16-vote majority per bit sets f0. The input then returns to vin and the
-code is held until the next enable.
+code is held until the next enable. With the code held, f0 follows temperature and supply, and only
+a new enable trims it again. In the ends run E2 (Electrical characteristics) the code found with
+typical transistors at 1.62 V is 32 at -40 C and 37 at 125 C, so a code held over that range can
+leave f0 outside ±4 % of the clock.
 
 Block diagram
 -------------
@@ -397,7 +400,8 @@ that run, and every unmet limit is printed as missed.
      - schematic, R10
      - at least 0.99, met
    * - Start-up from enable or supply ramp
-     - every bias current and DC level settled
+     - supply current within 2 %, and vcm, the tank nodes, vbp and vlp within 9 mV, of their final
+       values
      - 1.56
      - 3.05
      - 4.59

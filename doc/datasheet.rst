@@ -14,9 +14,9 @@ root of the β1 code. At enable the input takes an attenuated copy of the clock,
 reads whether vbp leads or lags the clock at each rising edge, and a successive approximation
 over the β1 code with a 16-vote majority per bit sets f0. The input then returns to vin and the
 code is held until the next enable. With the code held, f0 follows temperature and supply, and only
-a new enable trims it again. In the ends run E2 (Electrical characteristics) the code found with
-typical transistors at 1.62 V is 32 at -40 C and 37 at 125 C, so a code held over that range can
-leave f0 outside ±4 % of the clock.
+a new enable trims it again. In the ends run E2 on the extracted circuit (Electrical
+characteristics) the code found with typical transistors at 1.62 V is 32 at -40 C and 37 at 125 C,
+so a code held over that range can leave f0 outside ±4 % of the clock.
 
 Block diagram
 -------------
